@@ -1,0 +1,67 @@
+# Alacount: netlists, logic, benches and checks. `make help` lists the targets.
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+BUILD := build
+CELLS := ota strongarm srlatch dac bias testbranch
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CONFIG := signoff/alacount.toml
+PY ?= python3
+# a short TMPDIR (Yosys' abc hangs on long ones; harmless elsewhere)
+export TMPDIR ?= /tmp
+
+.PHONY: all help netlists logic build test signoff check demo trim overrange darkstart spare clean
+
+all: build
+
+help:
+	@echo "make build      netlists from xschem and the compiled logic"
+	@echo "make test       pytest: measurement code and the logic"
+	@echo "make signoff    signoff run on each configuration in signoff/, then the pending list"
+	@echo "make check      build, test, signoff (what CI runs)"
+	@echo "make demo       the whole channel at 5 uA, typical: count, and docs/plots/demo_5u.png"
+	@echo "make trim       trim sweep, codes 0..15 (review R2), into docs/runs/trim.txt"
+	@echo "make overrange  12 uA for two windows, then 9 uA: recovery (review R1), docs/runs/overrange.txt"
+	@echo "make spare      the test leg's spare drain voltage at each corner (review R7)"
+
+# ---- netlists: one xschem run a cell --------------------------------------------------
+# HOME/.xschem must exist and undo stays in memory, so that parallel runs do not exit 1
+# without a netlist (an xschem trap on this machine). The generated netlist is written as is;
+# only xschem's closing .end is dropped, so that decks can include it.
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $< > $(@D)/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat $(@D)/$*.xschem.log; rm -f $@; exit 1; }
+	@sed -i '/^\.end$$/d' $@
+
+netlists: $(NETLISTS)
+
+# ---- logic: compiled for ngspice's d_cosim (Icarus) --------------------------------------
+$(BUILD)/logic/alacount_logic.vvp: rtl/alacount_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s alacount_logic -o $@ $<
+
+logic: $(BUILD)/logic/alacount_logic.vvp
+
+build: netlists logic
+
+# ---- tests and sign-off -----------------------------------------------------------------
+test: build
+	$(PY) -m pytest -q tests
+
+signoff: build
+	@for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	done
+	@echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending
+
+check: build test signoff
+
+# ---- the main job: the whole channel at 5 uA, typical ----------------------------------
+demo: build
+	signoff sim $(CONFIG) conv --corner tt --at iin=5u | tee $(BUILD)/demo.log
+	$(PY) meas/plot_conv.py $(BUILD)/demo.log docs/plots/demo_5u.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,35 @@
+Alacount conv: the whole channel on transistors converts one input current over a 256-clock window
+* Prints count (the logic's count after its first window), err_counts (count minus
+* Iin*256/10 uA) and pavdd_uw (avdd power averaged over the window). Trim at code 8.
+* {iin} and {vdd} come from the row and the corner.
+
+.model alacount_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/alacount_logic.vvp"]
+.param tmreq=0 holdon=1
+.include $ROOT/benches/channel.inc
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/alacount_analog.spice
+.csparam iin_c={iin}
+.save v(xdut.vout) i(vavdd) v(q) v(valid) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(pass) v(ovr)
+
+.control
+set num_threads=1
+tran 2n 30.2u
+* the first window ends where valid first rises; read the count half a period later
+meas tran t_valid when v(valid)=$&vdd_c/2 rise=1
+let t_read = t_valid + 50n
+let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c
+meas tran count_raw find cnt at=$&t_read
+let count = floor(count_raw + 0.5)
+let err_counts = count - iin_c*256/10e-6
+* the window: its 256 bits were sampled on the falling edges from t_valid - 255 T on
+let t_ws = t_valid - 25.6u
+meas tran iavdd avg i(vavdd) from=$&t_ws to=$&t_valid
+let pavdd_uw = -iavdd * vdd_c * 1e6
+echo "count = $&count"
+echo "err_counts = $&err_counts"
+echo "pavdd_uw = $&pavdd_uw"
+* vout and q for the datasheet's plot (make demo)
+linearize v(xdut.vout) v(q)
+wrdata conv_wave.txt v(xdut.vout) v(q)
+.endc
+.end

@@ -1,0 +1,46 @@
+"""Plot of a conv run: the integrator output and the comparator's bits (the datasheet's
+main curve, written by `make demo`).
+
+Usage: python3 meas/plot_conv.py WAVE OUT.png [TITLE]
+WAVE is the conv bench's conv_wave.txt (ngspice wrdata: t v(vout) t v(q)).
+"""
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+
+def read_wave(path: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] != 4 or a.shape[0] < 100:
+        raise ValueError(f"{path}: expected 4 columns and 100 rows or more, got {a.shape}")
+    return a[:, 0], a[:, 1], a[:, 3]
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t, vout, q = read_wave(argv[1])
+    title = argv[3] if len(argv) > 3 else "Alacount conv, schematic"
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True,
+                                 gridspec_kw={"height_ratios": [3, 1]})
+    a1.plot(t * 1e6, vout, lw=0.7)
+    a1.axhline(0.9, color="grey", lw=0.5, ls="--")
+    a1.set_ylabel("vout (V)")
+    a1.set_title(title, fontsize=9)
+    a2.plot(t * 1e6, q, lw=0.7, color="C3")
+    a2.set_ylabel("q (V)")
+    a2.set_xlabel("time (us)")
+    fig.tight_layout()
+    fig.savefig(argv[2], dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

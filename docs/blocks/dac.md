@@ -1,0 +1,100 @@
+# dac: the never-off feedback DAC
+
+Leaf cell `xschem/dac.sch` / `dac.sym`. Netlist: `make build/netlist/dac.spice`.
+A 10 uA NMOS current sink made of 1.25 uA degenerated, cascoded units, copied from the
+bench's 10 uA reference. A complementary steering pair sends it to `sum` (q = 1) or to
+`dump` (q = 0): it never turns off. A 4-bit offset-binary fine cell trims full scale by
+1/32 unit (0.39% FS) a step around code 8, where it is exactly 8 units.
+
+## Ports (subckt order)
+
+| port | dir | DC level / current |
+|---|---|---|
+| avdd | supply | 1.62 to 1.98 V; drivers and trim inverters only (no static current) |
+| avss | supply | 0 V |
+| iref | in | 10 uA from avdd into the pin; pin at 1.24 V (tt), 1.31 V (ss_cold, res high), 1.24 V (ff_hot) |
+| vgn | out | unit gate, 0.98 / 1.04 / 0.96 V; to the bias block only |
+| vcn | out | cascode gate, = iref pin through 50 kohm, no DC current; to the bias block only |
+| sum | inout | held at 0.9 V by the integrator; sinks IFS = 10 uA while q = 1 |
+| dump | inout | 0.9 V (vref); sinks IFS while q = 0, plus the 25 + untrimmed fingers (1.25 uA at code 8) always |
+| q, qb | in | latch outputs, full swing |
+| trim3..trim0 | in | static logic levels, trim3 the MSB; code 8 = 1000b is nominal |
+| itest | out | test unit's cascode drain: sinks 1.25 uA from the test branch's PMOS side; needs about 0.55 V |
+
+## Circuit
+
+- Unit (18 in the cell): nfet_01v8 W/L 4/16 (64 um2, 0.39 mV sigma Vth, moderate inversion),
+  source resistor res_high_po W 0.35 L 160 (160 kohm, 0.20 V at 1.25 uA, 56 um2, 0.28%
+  sigma), cascode nfet_01v8 W/L 8/2 (nf 2). Master 8 (cascode drains on vgn: the diode),
+  output 7 (drains on `iout`), fine cell 2, test 1 (drain = `itest`). Each its own instance.
+- vcn: the iref pin sits 10 uA x Rb (Rb = res_high_po 0.35 x 25, about 25 kohm) above vgn;
+  vcn is that pin through Rvcn (0.35 x 50) into a MOS cap. So the cascode bias is iref
+  itself: no separate branch, no self-biased loop. It leaves each unit mirror 0.31 to 0.38 V
+  of Vds (Vdsat 0.15 to 0.22 V).
+- Fine cell: 2 units (W 4/16 each, each its own resistor) with one drain `xf`, split by 64
+  cascode fingers nfet_01v8 W/L 1/4, each its own instance: 24 to iout, 1/2/4/8 to t0..t3,
+  25 to dump. A trim finger group goes to iout (trimK = 1) or dump through lvt switches
+  (nfet_01v8_lvt 1/0.15, static, at most 0.31 uA); trimb from local inverters.
+- Steering: nfet_01v8_lvt W/L 4/0.15 to sum (gate gs) and to dump (gate gd). Drivers: gs =
+  not(qb), gd = not(q), each with PMOS 1/0.15 (fast rise) and NMOS 0.42/0.5 (slow fall), so
+  the switch turning on leads and both are never off together.
+- Decoupling: vgn and vcn each an nfet MOS cap W/L 10/10 (100 um2, about 0.85 pF).
+  vgn already carries about 18 x 64 um2 of unit gates (several pF) at about 25 kohm
+  (the master's 1/gm through degeneration); the extra cap is for the bias block's legs that
+  hang on vgn/vcn. vcn: 50 kohm x 0.85 pF, about 4 MHz, holds the cascode gates against
+  the 20 mV steps of iout at each q edge (measured vcn ripple 0.2 to 0.5 mV p-p).
+- Dummies: not drawn in this first cut (layout issue).
+
+## Measured (schematic; benches in benches/blocks)
+
+dac_dc.sp: DAC + bias + testbranch; sum, dump at 0.9 V by sources; iref 10 uA source.
+ss_cold = `dac_corner_ss_cold.sp` (kit ss devices, res high, cap high), 1.62 V, -40 C;
+tt 1.8 V 27 C; ff 1.98 V 85 C (kit ff section: res, cap nominal).
+
+| figure | tt | ss_cold (res high) | ff_hot |
+|---|---|---|---|
+| IFS / iref at code 8 | 99.998% | 99.921% | 100.003% |
+| trim code 0 / 15 (to code 8) | 96.875 / 102.736% | 96.889 / 102.734% | 96.874 / 102.736% |
+| trim step, min..max (monotonic) | 0.3904..0.3912% | 0.3830..0.3920% | 0.3905..0.3914% |
+| test current into sum / (IFS/8) - 1 (via testbranch) | +0.020% | +0.065% | +0.030% |
+| output unit spare: (Vds-Vdsat) mirror + cascode | 0.435 V | 0.392 V | 0.379 V |
+| compliance spare: 0.9 V - V(sum) where IFS falls 1% | 0.266 V | 0.270 V | 0.208 V |
+| test unit spare: (Vds-Vdsat) mirror + cascode | 0.626 V | 0.418 V | 0.809 V |
+| V(itest) | 1.083 V | 0.837 V | 1.324 V |
+| V(iout) with q = 1 (steering drop from 0.9 V) | 0.892 V | 0.810 V | 0.896 V |
+| current into sum, q = 0, tm = 0 | -1e-5 nA | -7e-4 nA | -3.5e-3 nA |
+
+The ss run with the kit's plain ss section (res nominal) gave IFS 99.928%, compliance spare 0.324 V.
+
+dac_tran.sp (q from a 50 ohm, 1 ns source through two inverters, pattern 1010 at 10 MHz;
+charge into sum over one 200 ns period minus IFS x 100 ns):
+
+| figure | tt | ss_cold (res high) | ff_hot |
+|---|---|---|---|
+| charge error per on-event | +1.25 fC | +0.50 fC | +1.61 fC |
+| iout excursion over a period | 0.883..0.903 V | 0.802..0.842 V | 0.888..0.905 V |
+| vcn / vgn ripple p-p | 0.23 / 0.01 mV | 0.49 / 0.02 mV | 0.25 / 0.01 mV |
+
+dac_match.sp (tt_mm, 27 C, seeds 1..40 by `setseed N` + `mc_source`, one draw a run, each
+instance its own draw; the figures move between draws):
+- IFS / iref: mean 100.005%, sigma 0.154% (min 99.700, max 100.271). Budget 0.3, limit 0.5.
+- test ratio error (8 Itest/IFS - 1, through the testbranch's PMOS mirror): mean +0.08%,
+  sigma 0.64%, 3 sigma 1.92% (max |err| 1.90%). Limit 3% at 3 sigma. An earlier 40-copy run
+  of the DAC alone (itest into a source) gave 0.30% for the NMOS part, so the PMOS mirror
+  (13/13, 169 um2 a device) carries about 0.56%.
+
+Not run: extracted layout (no layout yet); dummies; corners other than the three above;
+the per-pulse error with the real latch and OTA (bench uses inverters and ideal sum/dump
+sources); noise.
+
+## Design failures
+
+- Trim ratio 101.05% at code 8 (first cut). Cause: finger groups drawn as one device each
+  with W = k x 1 um and nf 1..5; in the kit's model a device's current is not proportional
+  to W across nf (a W 1 nf 1 finger gave 35.4 nA against 41.3 nA per finger of a W 24 nf 24
+  device). Fix: every finger its own W/L 1/4 instance (64 instances); ratio 99.998%.
+- Fine cell 1.5% high. Cause: the 2-unit device drawn as W 8 nf 2 with one W 0.7 resistor;
+  nf 2 and the resistor's width correction (weff) both break the 2:1. Fix: the fine cell is
+  two unit instances, each with its own unit resistor, drains joined.
+- Steering drop at ss_cold: W 2 lvt switches left iout at 0.77 V; fingers to iout and to
+  dump then split unevenly (IFS 99.88%). Fix: W 4 (iout 0.81 V, IFS 99.92%).

@@ -1,0 +1,76 @@
+# testbranch: test current turnaround and release switch
+
+Leaf cell `xschem/testbranch.sch` / `testbranch.sym`; netlist `make build/netlist/testbranch.spice`.
+Turns the DAC's 1.25 uA test unit (a sink at `itest`) around with a cascoded pfet_01v8 mirror
+and sources it into `sum` (tm = 1) or `dump` (tm = 0); it never turns off. Holds the release
+switch of the sensor pin and its own logic (tmb, nor, inverters).
+
+## Ports (subckt order)
+
+| port | dir | DC level / current |
+|---|---|---|
+| avdd, avss | supply | 5.0 uA from avdd in all (mirror 2 x 1.25, follower 0.625, its bias 1.25 + 0.625) |
+| itest | inout | 1.25 uA out of this cell into the DAC's test unit; 1.08 V (tt), 0.84 V (ss_cold), 1.32 V (ff_hot) |
+| ibp_test | inout | 1.25 uA sunk by the bias block from an lvt PMOS diode; 1.13 / 0.78 / 1.47 V |
+| sum | inout | 1.25 uA into sum while tm = 1 |
+| dump | inout | 1.25 uA into dump while tm = 0 |
+| iin | inout | sensor pin: to sum when tm = 0 and rst = 0, else parked on vref |
+| vref | inout | 0.9 V |
+| tm, rst | in | logic levels |
+
+## Circuit
+
+- Mirror: MP1, MP2 pfet_01v8 W/L 13/13 (169 um2; 0.41% sigma a device at 1.25 uA from a
+  40-draw run; 85 um2 gave 0.58%, too much for the 0.45% share). Cascodes MP1c, MP2c
+  pfet_01v8 20/0.5 with their gates on the mirror gate vgp: their Vsg is 0.2 to 0.3 V below
+  MP1's, which is MP1's and MP2's (equal) Vsd.
+- R7 level shift: the mirror gate vgp is itest shifted down by an nfet_01v8_lvt follower
+  (8/1). So itest = avdd - Vsg(MP1) + Vgs(follower): 0.84 V at ss_cold instead of 0.3 V.
+  The follower's sink must work at vgp = 0.30 V (ss_cold), below a unit leg's compliance:
+  ibp_test (one unit leg in the bias block) sinks from an lvt PMOS diode MPb (2/2, node
+  0.78 V at ss_cold), MPbo (1/2) mirrors half into an NMOS diode MNd (2/4), and MNk (2/4)
+  sinks 0.625 uA from vgp. All copies of iref, no self-biased loop.
+- Loop compensation: MOS cap pfet 15/15 (about 1.8 pF) from itest to avdd: the follower
+  loop (itest -> vgp -> MP1 -> itest) has two slow nodes; this makes itest dominant.
+- Steering: pfet_01v8_lvt 2/0.35 to sum (gate tmb) and to dump (gate tm). An nfet_01v8_lvt
+  pair at 0.9 V was off at ss_cold (see failures).
+- Release: TG nfet_01v8_lvt 2/0.15 + pfet_01v8_lvt 2/0.35 from iin to sum (on when rel =
+  nor(tm, rst)), and the same TG from iin to vref (on when relb). Off-state Vds near 0: iin
+  is parked on vref while sum sits at vref.
+
+## Measured (schematic)
+
+benches/blocks/dac_dc.sp (with the DAC and bias cells; tm = 1, q = 0 for the test current):
+
+| figure | tt | ss_cold (res high) | ff_hot |
+|---|---|---|---|
+| test current into sum / (IFS/8) - 1 | +0.020% | +0.065% | +0.030% |
+| DAC test leg spare Vds ((Vds-Vdsat) mirror + cascode) | 0.626 V | 0.418 V | 0.809 V |
+| V(itest) | 1.083 V | 0.837 V | 1.324 V |
+| V(vgp) | 0.571 V | 0.297 V | 0.837 V |
+| V(y1) (MP1 drain) / V(tbo) (MP2c drain, tm = 1) | 1.541 / 0.910 V | 1.410 / 0.916 V | 1.683 / 0.908 V |
+
+benches/blocks/testbranch_start.sp (avdd and iref ramp from 0 in 1 us, tm = 1):
+
+| figure | tt | ss_cold (res high) | ff_hot |
+|---|---|---|---|
+| test current at 12 us | 1.2501 uA | 1.2498 uA | 1.2504 uA |
+| p-p over 10..12 us (no sustained ringing) | 0.24 nA | 0.17 nA | 0.07 nA |
+| last crossing of 99% | 5.3 us | 6.5 us | 4.7 us |
+
+Mismatch (dac_match.sp, 40 seeds, tt): test ratio error sigma 0.64%, 3 sigma 1.92% (limit 3%).
+
+Not run: release switch on-resistance, charge injection and leakage at ff_hot; a loop-gain
+(phase margin) run of the follower loop (only the start-up transient); the logic's timing.
+
+## Design failures
+
+- A plain wide-swing PMOS diode (gate on the cascode drain) leaves itest near 0.3 V at
+  ss_cold (R7). A follower from itest needs a sink at vgp = 0.3 V: a unit leg (ibp_test)
+  cannot sink there (compliance 0.5 V). Fix: ibp_test into an lvt PMOS diode, turned
+  around into a plain NMOS sink that works at 0.15 V.
+- Cascode gate below vgp by a resistor would need vcp near 0 V at ss_cold (pfet_01v8 Vsg
+  1.13 to 1.32 V at -40 C). Fix: cascode gates on vgp, the cascode wider and shorter (20/0.5)
+  than the mirror (13/13), so its lower Vsg sets the mirror's Vsd (0.19 to 0.30 V).
+- Test steering with nfet_01v8_lvt at 0.9 V passed 0.19 uA of 1.25 at ss_cold (Vgs 0.72 V
+  with body effect). Fix: pfet_01v8_lvt pair, Vsg = V(tbo), near 0.9 V and up.

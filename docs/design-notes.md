@@ -1,0 +1,52 @@
+# Alacount design notes
+
+Each design failure met on the way: what failed, its cause, its fix. Block-level detail is
+in docs/blocks/CELL.md; the lines here are the short record. All runs are on the schematic
+(no block is drawn yet).
+
+## OTA (xschem/ota.sch)
+
+- Fingered devices (W 4, nf 2) stopped ngspice with "Dsub is negative". Cause: the kit's
+  model picks its bin from the total W while BSIM evaluates a finger. Fix: nf = 1 throughout,
+  mirrors built from identical unit devices.
+- A mirror's ratio was 20% off. Cause: a 4 um diode and an 18 um source fell in different
+  model bins. Fix: every mirror is identical units.
+- The ibp pin sat at 0.41 V at ss -40 C, under the bias sink's compliance. Cause: a
+  pfet_01v8 diode needs 1.15 to 1.2 V of Vsg cold. Fix: the PMOS diode, folding sources and
+  cascodes are pfet_01v8_lvt (ibp at 0.81 V at ss).
+- Gain 55 dB on the first cut. Cause: the NMOS mirror at the edge of saturation and short
+  PMOS devices. Fix: a deeper vbnc stack (mirror Vds 0.26 V), folding sources L 2, cascodes L 1:
+  62 to 64 dB.
+- The block's loop-gain bench read T near -1 at high frequency. Cause: the probe copies
+  shared one vref through 100 ohm, so one copy's injection moved the others. Fix: each copy
+  has its own sources (the channel's stab bench does the same).
+- 54 deg in test mode and reset without compensation. Cause: beta near 1 and 0.35 pF of
+  load put the crossover at 90 MHz, near the folding poles. Fix: a 0.52 pF MIM on out.
+- 20 uA sinking was impossible with 22 uA folding current. Fix: tail 25 uA, folding 25 uA.
+  Sourcing 20 uA at ss is still short (see the datasheet's open items).
+
+## DAC, bias, test branch (xschem/dac.sch, bias.sch, testbranch.sch)
+
+- Trim ratio 101.05% at code 8. Cause: finger groups drawn as one device with W = k x 1 um
+  and nf; the kit's model does not scale current with W across nf. Fix: each of the 64
+  fingers its own W/L 1/4 instance: 99.998%.
+- Fine cell 1.5% high. Cause: the 2-unit device drawn as W 8 nf 2 with one wide resistor.
+  Fix: two unit instances, each with its own unit resistor.
+- Full scale 99.88% at ss_cold. Cause: W 2 lvt steering switches dropped the output node to
+  0.77 V and the trim fingers split unevenly. Fix: W 4 switches.
+- Bias currents 3.54 / 4.40 uA at ss_cold. Cause: pfet_01v8 turnaround diodes need 1.25 to
+  1.3 V of Vsg at -40 C, leaving the unit legs without compliance. Fix: an lvt turnaround.
+- Test leg drain near 0.3 V at ss_cold (review R7). Cause: the pfet_01v8 mirror diode's Vsg.
+  Fix: an lvt source follower shifts the mirror gate; its sink is an lvt diode turned around
+  into a plain NMOS sink that works at 0.15 V.
+- Test steering with an nfet_01v8_lvt pair passed 0.19 of 1.25 uA at ss_cold. Cause: 0.72 V
+  of Vgs with body effect. Fix: a pfet_01v8_lvt pair.
+
+## Channel (spice/alacount_analog.spice, benches/)
+
+- The stab bench's test mode read no loop gain (|T| 3e-12). Cause: the 1.25 uA test current
+  has no DC path but the bench's 1 Gohm, so sum went to the rail. Fix: 100 kohm; its pole with
+  Cint lies a decade below each crossover.
+- Icarus' $isunknown gave 1 on a known concatenation in the logic bench's reset check.
+  Fix: the reduction-XOR form `(^{...}) !== 1'bx`; a copy of the logic with its count left
+  unreset shows the check still fires (tests/test_logic.py).
