@@ -9,6 +9,9 @@ Alacount match: DAC full scale and test-to-full-scale ratio, DC, one mismatch dr
 *   test_spare_mv       the test leg's spare: its drain (itest) above the lowest drain
 *                       voltage that still keeps 99% of its current, measured on a second
 *                       DAC copy whose itest is swept (review item R7)
+*   ota_ibp_ua, ota_ibn_ua, ota_idd_ua  the OTA's bias currents as the bias block delivers
+*                       them (design 5 and 5 uA) and the OTA's supply current (design
+*                       58.6 uA at tt), the OTA on its own supply (review item R5)
 vavdd avdd 0 {vdd}
 iiref avdd iref 10u
 vvref vref 0 0.9
@@ -24,7 +27,12 @@ vt0 trim0 0 0
 xdac avdd 0 iref vgn vcn sumd dumpd q qb trim3 trim2 trim1 trim0 itest dac
 xbias avdd 0 vgn vcn ibp_ota ibn_ota ibp_test bias
 xtb avdd 0 itest ibp_test sumt dumpt iin vref tm rst testbranch
-xota avdd 0 vref oo oo ibp_ota ibn_ota ota
+xota avdd_ota 0 vref oo oo ibp_o ibn_o ota
+vavdd_ota avdd_ota 0 {vdd}
+* 0 V sources that read the bias currents: the bias block sinks ibp from the OTA and
+* sources ibn into it
+vibp ibp_o ibp_ota 0
+vibn ibn_ota ibn_o 0
 csens iin vref 10p
 rsens iin vref 100meg
 vsumd sumd 0 0.9
@@ -54,5 +62,11 @@ let test_spare_mv = (v(itest) - $vknee) * 1000
 echo "dac_fs_pct = $&dac_fs_pct"
 echo "test_ratio_err_pct = $&test_ratio_err_pct"
 echo "test_spare_mv = $&test_spare_mv"
+let ota_ibp_ua = i(vibp) * 1e6
+let ota_ibn_ua = i(vibn) * 1e6
+let ota_idd_ua = -i(vavdd_ota) * 1e6
+echo "ota_ibp_ua = $&ota_ibp_ua"
+echo "ota_ibn_ua = $&ota_ibn_ua"
+echo "ota_idd_ua = $&ota_idd_ua"
 .endc
 .end

@@ -10,6 +10,14 @@
 // WINDOW_CLOCKS bits. At each window's end count loads the number of ones and valid is high
 // for one clock. pass = tm & (PASS_LO <= count <= PASS_HI) and ovr = (count == WINDOW_CLOCKS)
 // load with count and hold until the next window ends.
+//
+// A window with no ones restarts the sequence (rst pulse, settling, then the next window).
+// With no input and an error current out of sum, q stays 0 and nothing else would stop
+// vout drifting to the rail over a dark period; the charge Cint then holds would make the
+// first window after the light returns read several counts low (second design review,
+// case 2). The restart re-centres the integrator after every empty window, so the drift is
+// at most one window's worth of error current (1 mV for 0.2 nA). An empty window is the
+// true answer below about 40 nA, and the restart costs only the residue of that window.
 `timescale 1ns / 1ps
 
 module alacount_logic #(
@@ -83,6 +91,12 @@ module alacount_logic #(
           valid <= 1'b1;
           ones  <= '0;
           phase <= '0;
+          if ((ones + PW'(q)) == '0) begin
+            // an empty window: re-centre the integrator before the next one
+            rst      <= 1'b1;
+            rst_left <= 3'(RST_CLOCKS);
+            settling <= 1'b1;
+          end
         end else begin
           ones  <= ones + PW'(q);
           phase <= phase + 1'b1;

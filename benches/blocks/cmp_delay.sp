@@ -1,6 +1,6 @@
 * cmp_delay: comparator (StrongARM + SR latch) decision delay against overdrive, both signs,
 * kickback onto vref and vout, clear, average and static avdd current.
-* Corner: edit the three lines marked CORNER (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C).
+* Corner: edit .param vdd, .temp and the .lib corner (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C).
 * The .lib corner sets the fets; res/cap models stay nominal in these corner sections (the
 * cell holds no resistor or capacitor).
 *

@@ -5,8 +5,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include /work/main/build/netlist/dac.spice
-.include /work/main/build/netlist/bias.spice
+.include ../../build/netlist/dac.spice
+.include ../../build/netlist/bias.spice
 
 Vdd avdd 0 {vdd}
 Iref avdd iref 10u

@@ -5,9 +5,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include /work/main/build/netlist/dac.spice
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/testbranch.spice
+.include ../../build/netlist/dac.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/testbranch.spice
 Vdd avdd 0 pwl(0 0 1u {vdd})
 Iref avdd iref pwl(0 0 1u 10u)
 Vsum sum 0 0.9

@@ -79,6 +79,18 @@ module tb_alacount_logic;
     wait_valid(n);
     wait_valid(n);
     check(count == 0 && !pass, $sformatf("zero input in test mode: count %0d pass %b", count, pass));
+    // an empty window restarts the sequence: rst at the next falling edge, and the next
+    // valid comes 4 + 16 + 256 clocks later
+    @(negedge clk); #1;
+    check(rst, "an empty window did not restart the sequence with rst");
+    wait_valid(n);
+    check(n + 1 == 4 + 16 + 256, $sformatf("valid after an empty window came %0d clocks later, not 276", n + 1));
+    // a window with ones does not restart
+    period_ones = 1;
+    wait_valid(n);
+    wait_valid(n);
+    @(negedge clk); #1;
+    check(!rst, "a window with ones restarted the sequence");
     // reset in the middle of a window clears everything at once
     rst_n = 1'b0; #1;
     check(rst && count == 0 && !valid && !pass && !ovr, "rst_n did not clear the outputs");

@@ -1,0 +1,57 @@
+"""The datasheet plots' readers: meas/plot_values.py and meas/plot_conv.py."""
+import numpy as np
+import pytest
+
+from meas import plot_conv, plot_values
+
+VALUES = """row,where,value,unit,netlist
+function_tt,tt iin=0.5u,0.2,counts,schematic
+conversion,tt iin=9u,-0.4,counts,schematic
+conversion,tt iin=0.5u,0.2,counts,schematic
+conversion,ss_cold iin=2.5u,-1.0,counts,schematic
+power,tt iin=5u,152.1,uW,schematic
+"""
+
+
+def test_conversion_points_sorted_by_corner(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text(VALUES)
+    pts = plot_values.conversion_points(str(p))
+    assert pts == {"tt": [(0.5, 0.2), (9.0, -0.4)], "ss_cold": [(2.5, -1.0)]}
+
+
+def test_values_without_conversion_fail(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\npower,tt iin=5u,152.1,uW,schematic\n")
+    with pytest.raises(ValueError):
+        plot_values.conversion_points(str(p))
+
+
+def test_garbled_values_fail(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("conversion;tt;1\n")
+    with pytest.raises(ValueError):
+        plot_values.conversion_points(str(p))
+
+
+def test_plot_files_written(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text(VALUES)
+    out = tmp_path / "c.png"
+    assert plot_values.main(["x", str(p), str(out)]) == 0
+    assert out.stat().st_size > 1000
+    t = np.linspace(0, 1e-6, 200)
+    w = tmp_path / "conv_wave.txt"
+    np.savetxt(w, np.column_stack([t, 0.9 + 0.1 * np.sin(t * 1e7), t, (t > 5e-7) * 1.8]))
+    t2, vout, q = plot_conv.read_wave(str(w))
+    assert vout[0] == pytest.approx(0.9) and q[-1] == pytest.approx(1.8) and q[0] == 0
+    out2 = tmp_path / "w.png"
+    assert plot_conv.main(["x", str(w), str(out2)]) == 0
+    assert out2.stat().st_size > 1000
+
+
+def test_short_wave_fails(tmp_path):
+    w = tmp_path / "conv_wave.txt"
+    w.write_text("0 0.9 0 0\n")
+    with pytest.raises(ValueError):
+        plot_conv.read_wave(str(w))

@@ -25,6 +25,21 @@ in docs/blocks/CELL.md; the lines here are the short record. All runs are on the
 - 20 uA sinking was impossible with 22 uA folding current. Fix: tail 25 uA, folding 25 uA.
   Sourcing 20 uA at ss is still short (see the datasheet's open items).
 
+## Comparator (xschem/strongarm.sch, srlatch.sch)
+
+- Several mV of hysteresis: q did not turn on at +6.5 mV with q = 0. Cause: the StrongARM
+  outputs drove the NAND latch gates directly, whose capacitance depends on the latch's
+  state. Fix: two identical inverters in front of each latch input; no hysteresis at a
+  0.1 mV step.
+- Trip point at +0.95 mV. Cause: the pair's gate charge at the tail's turn-on flows through
+  the 100 ohm of the vref side only (vout sits on 5 pF). Fix: a smaller pair (W 2 L 0.3);
+  +0.55 to +0.75 mV remain, which only moves the band.
+- q's rise delay 0.13 to 0.27 ns longer than its fall at 150 mV. Cause: with nfet_01v8 inputs
+  the decision speed followed the input common mode. Fix: an lvt pair and skewed first
+  buffers: within 0.04 ns from 3 to 150 mV at every corner.
+- A bench check compared the wrong values. Cause: `>` and `<` in ngspice `.control`
+  expressions are file redirections. Fix: `gt`, `lt`, `ne`.
+
 ## DAC, bias, test branch (xschem/dac.sch, bias.sch, testbranch.sch)
 
 - Trim ratio 101.05% at code 8. Cause: finger groups drawn as one device with W = k x 1 um

@@ -7,9 +7,8 @@ copy of the two 5 uA currents from the bias block. The cell has no ideal source,
 has no self-biased loop, so it needs no start-up circuit.
 
 Source: `xschem/ota.sch`, `xschem/ota.sym`. The netlist is built by
-`make build/netlist/ota.spice`. The schematic was written by a small drawing script that
-is kept outside the repository. The .sch is the source, and each size has its reason in a
-text beside the device.
+`make build/netlist/ota.spice`. The schematic is written by xschem/drawing/ota.py
+(`make schematics`), and each size has its reason in a text beside the device.
 
 ## Ports (subcircuit order)
 
