@@ -28,13 +28,21 @@ def main(argv: list[str]) -> int:
 
     t, vout, q = read_wave(argv[1])
     title = argv[3] if len(argv) > 3 else "Alacount conv, schematic"
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True,
-                                 gridspec_kw={"height_ratios": [3, 1]})
-    a1.plot(t * 1e6, vout, lw=0.7)
+    fig, (a0, a1, a2) = plt.subplots(3, 1, figsize=(7, 5.4),
+                                     gridspec_kw={"height_ratios": [2, 2, 1]})
+    # the whole run, as an envelope (the 10 MHz ripple is too fine to draw here)
+    a0.plot(t * 1e6, vout, lw=0.3)
+    a0.axhline(0.9, color="grey", lw=0.5, ls="--")
+    a0.set_ylabel("vout (V)")
+    a0.set_xlabel("time (us): power-up, reset, then the window", fontsize=8)
+    a0.set_title(title, fontsize=9)
+    # two microseconds in the middle of the window: vout and the bits
+    t0 = t[0] + 0.5 * (t[-1] - t[0])
+    sel = (t >= t0) & (t <= t0 + 2e-6)
+    a1.plot(t[sel] * 1e6, vout[sel], lw=0.8)
     a1.axhline(0.9, color="grey", lw=0.5, ls="--")
     a1.set_ylabel("vout (V)")
-    a1.set_title(title, fontsize=9)
-    a2.plot(t * 1e6, q, lw=0.7, color="C3")
+    a2.plot(t[sel] * 1e6, q[sel], lw=0.8, color="C3")
     a2.set_ylabel("q (V)")
     a2.set_xlabel("time (us)")
     fig.tight_layout()

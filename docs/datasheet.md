@@ -61,7 +61,7 @@ ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 | DAC full scale at code 8, no mismatch | - | 99.999% | 99.923% | 100.01% | schematic, make spare |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.146% (mean 100.01%) | - | - | schematic, signoff run, match |
 | test-to-full-scale ratio error, mean +- 3 sigma, 40 draws | within 3% | -1.61 to +2.05% (sigma 0.61%) | - | - | schematic, signoff run, match |
-| first window after a dark period (vout at its rail), 0.5 uA | within 4 (own row) | see docs/review.md C2 | | | schematic, signoff run, dark |
+| first window after a dark period (vout at its rail), 0.5 uA | within 4 (the project's row) | RESULT_DARK_TT | RESULT_DARK_SS | +0.2 | schematic, signoff run, dark |
 | INL 1% to 95% FS, model | 0.3% FS | not built | | | - |
 
 ![vout and the bits at 5 uA](plots/demo_5u.png)
@@ -100,7 +100,17 @@ the test leg's spare: its drain above the lowest drain voltage that keeps 99% of
 
 ## Over range (make overrange)
 
-12 uA for two windows, then 9 uA, tt, schematic: RESULT_OVERRANGE
+12 uA for two windows, then 9 uA, tt, schematic, `make overrange` (docs/runs/overrange.txt):
+
+| window | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| input | 12 uA | 12 uA | 9 uA | 9 uA | 9 uA |
+| count / ovr | 256 / 1 | 256 / 1 | 251 / 0 | 230 / 0 | 230 / 0 |
+
+The excess charge of the over-range windows (about 21 pC, held on the sensor's capacitance;
+the pin fell to 0.44 V) is paid back at 10 uA - 9 uA within the first window after the input
+returns; the next windows read 230 (ideal 230.4). A designer who needs the first window after
+an over-range right can pulse rst_n or toggle tm_req, which clears it at once.
 
 ## Blocks (block benches, schematic; detail in docs/blocks/)
 
@@ -123,6 +133,11 @@ the test leg's spare: its drain above the lowest drain voltage that keeps 99% of
 - The OTA sources 20 uA at ss_cold only up to 1.02 V (the plan asks 1.2 V); in the loop it
   sources and sinks 10 uA, where the swing is met. It leaves about 20 mV unsettled 100 ns
   after a DAC pulse in normal mode (charge is not lost; the conversion rows hold).
+- At 5 uA the loop runs a limit cycle of three clocks up and three down (vout 0.78 to
+  1.0 V, `make demo`) rather than alternating bits: the OTA's settling (about 60 ns in normal
+  mode) adds delay inside the loop. Charge is balanced and the count is right (error 0 at
+  5 uA, signoff run), but the band is wider than one quantum; the OTA's speed is the place
+  to win it back when the blocks are polished.
 - The real-number model, the INL and agreement rows, the logic's signoff benches and the
   OpenROAD flow are not built (third issue).
 - Noise: no .noise run yet (ngspice's devices are silent in transient; the model will carry
