@@ -45,7 +45,8 @@ docs/datasheet.md. The review table: docs/review.md. Design failures: docs/desig
 
 Every figure below is from the schematic (no block is drawn or extracted yet), simulated
 in ngspice with junction areas and the top's estimated wire loads, the logic in Icarus
-through d_cosim. Run: `signoff run signoff/alacount.toml` of 2026-12-20 (CI's command),
+through d_cosim. Run: `signoff run signoff/alacount.toml` of 2026-12-20 (CI's command, `.ci/run` on a clean
+clone, 18.5 minutes on 8 cores),
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V,
 85 C, low R and C).
 
@@ -59,6 +60,7 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
 | phase margin, normal / test / reset | 60 deg | 105 / 70.7 / 70.4 | 94 / 73.3 / 72.8 | 96 / 68.7 / 68.5 | schematic, stab |
 | DAC full scale, sigma of 40 draws | 0.5% (stretch 0.25%) | 0.146% (mean 100.01%) | - | - | schematic, match (the row asks extracted: layout pending) |
 | test ratio error, mean +- 3 sigma of 40 draws | within 3% | -1.61 to +2.05% | - | - | schematic, match (the row asks extracted: layout pending) |
+| dark_start (the project's row): first window after a dark period, 0.5 uA | within 4 | +0.2 | -0.8 | +0.2 | schematic, dark |
 | INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (model) |
 | model against transistors | within 2 counts | not built | | | pending (model) |
 | logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built as signoff benches | | | pending; tests/test_logic.py runs the logic's own bench |

@@ -61,7 +61,7 @@ ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 | DAC full scale at code 8, no mismatch | - | 99.999% | 99.923% | 100.01% | schematic, make spare |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.146% (mean 100.01%) | - | - | schematic, signoff run, match |
 | test-to-full-scale ratio error, mean +- 3 sigma, 40 draws | within 3% | -1.61 to +2.05% (sigma 0.61%) | - | - | schematic, signoff run, match |
-| first window after a dark period (vout at its rail), 0.5 uA | within 4 (the project's row) | RESULT_DARK_TT | RESULT_DARK_SS | +0.2 | schematic, signoff run, dark |
+| first window after a dark period (vout at its rail), 0.5 uA | within 4 (the project's row) | +0.2 | -0.8 | +0.2 | schematic, signoff run, dark |
 | INL 1% to 95% FS, model | 0.3% FS | not built | | | - |
 
 ![vout and the bits at 5 uA](plots/demo_5u.png)
