@@ -68,11 +68,13 @@ text(-200, -700, 'MPF1a-j, MPF2a-j: folding sources, 10 units each = 25 uA; L=2 
 # PMOS cascodes
 fet('pl', 'MPC1', -200, -300, 10, 1, d='m', g='vbpc', s='f1', b='avdd',
     note='PMOS cascodes lvt 10/1: 12.5 uA, gm/gds near 75; vdsat 0.15 V')
-fet('pl', 'MPC2', 500, -300, 10, 1, d='out', g='vbpc', s='f2', b='avdd')
+fet('pl', 'MPC2', 500, -300, 10, 1, d='out', g='vbpc', s='f2', b='avdd',
+    note='PMOS cascode, output side: as MPC1')
 # input pair
 fet('nl', 'MN1', -200, -60, 20, 0.5, d='f1', g='inp', s='tail', b='avss',
     note='input pair lvt 20/0.5: 12.5 uA each, near weak inversion, gm about 0.27 mS; source near 0.33 V at vref 0.9 V')
-fet('nl', 'MN2', 500, -60, 20, 0.5, d='f2', g='inn', s='tail', b='avss')
+fet('nl', 'MN2', 500, -60, 20, 0.5, d='f2', g='inn', s='tail', b='avss',
+    note='input device, inn side: as MN1 (matched pair)')
 # tail: 6 units
 for i in range(5):
     fet('n', 'MNT%s' % 'abcde'[i], -200 + 140 * i, 100, d='tail', g='ibn', s='avss', b='avss', **NU)
