@@ -46,7 +46,7 @@ docs/datasheet.md. The review table: docs/review.md. Design failures: docs/desig
 Every figure below is from the schematic (no block is drawn or extracted yet), simulated
 in ngspice with junction areas and the top's estimated wire loads, the logic in Icarus
 through d_cosim. Run: `signoff run signoff/alacount.toml` of 2026-12-20 (CI's command, `.ci/run` on a clean
-clone, 18.5 minutes on 8 cores),
+clone, 18.5 to 22 minutes on 8 cores),
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V,
 85 C, low R and C).
 

@@ -18,7 +18,7 @@ schematic (no block is drawn yet) and names its run: `signoff run` is CI's whole
 | R6 | The dump fault could not move the model | the fault belongs inside the dac cell and the model (third issue) | not built yet: listed in signoff/pending (fault_model, model) | not run |
 | R7 | Test branch headroom at ss_cold | xschem/testbranch.sch: an lvt source follower shifts the PMOS mirror's gate; its sink is an lvt diode turned around into a plain NMOS sink; lvt PMOS steering pair | test_count at ss_cold; match's test_spare_mv at every corner (`make spare`) | test_count 32 at ss_cold, pass 1 (signoff run); test leg spare 673 / 452 / 898 mV (tt / ss_cold / ff_hot) against the 150 mV budget (`make spare`) |
 | R8 | Test-ratio matching budget had no margin | NMOS unit 4/16 over a res_high_po 0.35 x 160; PMOS mirror 13/13 (169 um2 a device) | match, 40 draws at tt: test_ratio, dac_sigma | dac_sigma 0.146% (limit 0.5, stretch 0.25); test_ratio mean 0.22%, sigma 0.61%, mean +- 3 sigma -1.61 to +2.05% (limit 3%); schematic only: the rows ask for the extracted layout (layout_dac pending) |
-| R9 | CI time at risk | whole-channel transients at a 2 ns print step; benches share one stimulus include and no results; the mismatch run is DC only | CI's duration; slowest bench | `.ci/run` on a clean clone with an empty HOME: 1109 s (18.5 min) on 8 cores, of which `signoff run` about 17 min; slowest benches dark (about 5 min a corner) and test (about 4 min), each whole-channel transient under 5 minutes with 8 runs side by side |
+| R9 | CI time at risk | whole-channel transients at a 2 ns print step; benches share one stimulus include and no results; the mismatch run is DC only | CI's duration; slowest bench | `.ci/run` on a clean clone with an empty HOME, twice: 1109 s and 1319 s (18.5 and 22 min) on 8 cores, nearly all of it `signoff run`; slowest benches dark (about 5 min a corner) and test (about 4 min), each whole-channel transient under 5 minutes with 8 runs side by side |
 
 ## Second review (cases 1 and 2)
 
