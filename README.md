@@ -46,7 +46,7 @@ docs/datasheet.md. The review table: docs/review.md. Design failures: docs/desig
 Every figure below is from the schematic (no block is drawn or extracted yet), simulated
 in ngspice with junction areas and the top's estimated wire loads, the logic in Icarus
 through d_cosim. Run: `signoff run signoff/alacount.toml` of 2026-12-20 (CI's command, `.ci/run` on a clean
-clone, 18.5 to 22 minutes on 8 cores),
+clone, about 20 minutes on 8 cores),
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V,
 85 C, low R and C).
 
@@ -55,7 +55,7 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
 | conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / -1 / 0 / -0.4 | +0.2 / 0 / 0 / -0.4 | +0.2 / -1 / +1 / -0.4 | schematic, conv |
 | function_tt (the same at tt) | within 4 | met | - | - | schematic, conv |
 | test mode: count / pass | 30 to 34 / 1 | 33 / 1 | 32 / 1 | 32 / 1 | schematic, test |
-| input error current | within 1 nA | +0.0017 nA | +0.0007 nA | -0.0011 nA | schematic, leak |
+| input error current | within 1 nA | +0.0014 nA | +0.0006 nA | -0.0011 nA | schematic, leak |
 | analog supply power (0.5 to 9 uA) | 310 uW at tt | 151.7 to 152.2 uW | (133.4 to 133.8) | (171.5 to 172.0) | schematic, conv |
 | phase margin, normal / test / reset | 60 deg | 105 / 70.7 / 70.4 | 94 / 73.3 / 72.8 | 96 / 68.7 / 68.5 | schematic, stab |
 | DAC full scale, sigma of 40 draws | 0.5% (stretch 0.25%) | 0.146% (mean 100.01%) | - | - | schematic, match (the row asks extracted: layout pending) |

@@ -53,7 +53,7 @@ ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 |---|---|---|---|---|---|
 | count error at 0.5 / 2.5 / 5 / 9 uA (trim code 8) | within 4 | +0.2 / -1 / 0 / -0.4 | +0.2 / 0 / 0 / -0.4 | +0.2 / -1 / +1 / -0.4 | schematic, signoff run, conv |
 | test mode: count / pass | 30 to 34 / 1 | 33 / 1 | 32 / 1 | 32 / 1 | schematic, signoff run, test |
-| input error current (zero input, DAC on dump) | within 1 nA | +0.0017 nA | +0.0007 nA | -0.0011 nA | schematic, signoff run, leak |
+| input error current (zero input, DAC on dump) | within 1 nA | +0.0014 nA | +0.0006 nA | -0.0011 nA | schematic, signoff run, leak |
 | Cint read by the leak bench's 10 nA calibration | - | 5.04 pF | 5.64 pF | 4.47 pF | schematic, signoff run, leak |
 | analog supply power, window average, 0.5 to 9 uA | 310 uW at tt | 151.7 to 152.2 uW | 133.4 to 133.8 uW | 171.5 to 172.0 uW | schematic, signoff run, conv |
 | integrator loop phase margin, normal / test / reset | 60 deg | 105 / 70.7 / 70.4 | 94 / 73.3 / 72.8 | 96 / 68.7 / 68.5 | schematic, signoff run, stab |
