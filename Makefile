@@ -10,25 +10,23 @@ PY ?= python3
 export TMPDIR ?= /tmp
 
 SWEEPS := benches/sweeps.toml
-RUNS := docs/runs
+RUNS := doc/runs
 
 
-.PHONY: schematics
-.PHONY: all help netlists logic build test signoff check demo trim overrange spare plots clean
+.PHONY: all help netlists logic build layout block test signoff check demo trim overrange spare crossings gradient plots clean
 
 all: build
 
 help:
-	@echo "make schematics xschem/drawing/*.py -> xschem/*.sch, *.sym (the leaf cells' sources)"
 	@echo "make build      netlists from xschem and the compiled logic"
 	@echo "make test       pytest: measurement code and the logic"
 	@echo "make signoff    signoff run on each configuration in signoff/, then the pending list"
 	@echo "make check      build, test, signoff (what CI runs)"
-	@echo "make demo       the whole channel at 5 uA, typical: count, and docs/plots/demo_5u.png"
-	@echo "make plots      docs/plots/conversion.png from the last make signoff"
-	@echo "make trim       trim sweep, codes 0..15, each corner (review R2): docs/runs/trim.txt"
-	@echo "make overrange  12 uA for two windows, then 9 uA, tt (review R1): docs/runs/overrange.txt"
-	@echo "make spare      test leg's spare, bias currents, each corner (R5, R7): docs/runs/spare.txt"
+	@echo "make demo       the whole channel at 5 uA, typical: count, and doc/plots/demo_5u.png"
+	@echo "make plots      doc/plots/conversion.png from the last make signoff"
+	@echo "make trim       trim sweep, codes 0..15, each corner (review R2): doc/runs/trim.txt"
+	@echo "make overrange  12 uA for two windows, then 9 uA, tt (review R1): doc/runs/overrange.txt"
+	@echo "make spare      test leg's spare, bias currents, each corner (R5, R7): doc/runs/spare.txt"
 
 # ---- netlists: one xschem run a cell --------------------------------------------------
 # HOME/.xschem must exist and undo stays in memory, so that parallel runs do not exit 1
@@ -43,10 +41,18 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 netlists: $(NETLISTS)
 
-# ---- schematics: each leaf cell's .sch and .sym are written by its script in xschem/drawing/
-# (committed, with the generated files; each .sch names its script). Run after editing a script.
-schematics:
-	for g in ota comparator dac bias testbranch; do $(PY) xschem/drawing/$$g.py; done
+# ---- layout: one Magic Tcl script a drawn block, run in build/layout -----------------
+DRAWN := ota dac testbranch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 \
+	  || { cat $*.magic.log; exit 1; }
+	@test -s $@ || { echo "no $@"; cat $(@D)/$*.magic.log; exit 1; }
+	@grep '^centroid' $(@D)/$*.magic.log || true
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 # ---- logic: compiled for ngspice's d_cosim (Icarus) --------------------------------------
 $(BUILD)/logic/alacount_logic.vvp: rtl/alacount_logic.sv
@@ -74,9 +80,9 @@ check: build test signoff
 demo: build
 	signoff sim $(CONFIG) conv --corner tt --at iin=5u | tee $(BUILD)/demo.log
 	$(PY) meas/plot_conv.py $(BUILD)/signoff/alacount.sim.conv/spec/conv/tt_iin_5u/conv_wave.txt \
-	  docs/plots/demo_5u.png "Alacount conv at 5 uA, tt, schematic (make demo)"
+	  doc/plots/demo_5u.png "Alacount conv at 5 uA, tt, schematic (make demo)"
 
-# ---- recorded sweeps (results committed in docs/runs/, failures too) -------------------
+# ---- recorded sweeps (results committed in doc/runs/, failures too) -------------------
 CORNERS := tt ss_cold ff_hot
 
 trim: build
@@ -86,17 +92,17 @@ trim: build
 
 spare: build
 	@mkdir -p $(RUNS)
-	{ echo "# make spare: benches/match.sp, no mismatch, through signoff sim, schematic, $$(date -u +%F)"; \
-	  for c in $(CORNERS); do signoff sim $(CONFIG) match --corner $$c --samples 0 | sed -n 1p; done; } | tee $(RUNS)/spare.txt
+	{ echo "# make spare: benches/spare.sp, no mismatch, through signoff sim, schematic, $$(date -u +%F)"; \
+	  for c in $(CORNERS); do signoff sim $(SWEEPS) spare --corner $$c | sed -n 1p; done; } | tee $(RUNS)/spare.txt
 
 overrange: build
 	@mkdir -p $(RUNS)
 	{ echo "# make overrange: benches/overrange.sp through signoff sim, tt, schematic, $$(date -u +%F)"; \
 	  signoff sim $(SWEEPS) overrange --corner tt | sed -n 1p; } | tee $(RUNS)/overrange.txt
 
-# the datasheet's conversion plot, from the last `make signoff` (docs/plots/conversion.png)
+# the datasheet's conversion plot, from the last `make signoff` (doc/plots/conversion.png)
 plots:
-	$(PY) meas/plot_values.py $(BUILD)/signoff/alacount/spec/values.csv docs/plots/conversion.png
+	$(PY) meas/plot_values.py $(BUILD)/signoff/alacount/spec/values.csv doc/plots/conversion.png
 
 clean:
 	rm -rf $(BUILD)

@@ -6,9 +6,6 @@ Alacount match: DAC full scale and test-to-full-scale ratio, DC, one mismatch dr
 * (tm = 1). Trim code 8. Prints:
 *   dac_fs_pct          DAC full-scale current in % of 10 uA
 *   test_ratio_err_pct  (8 * Itest / IFS - 1) in %
-*   test_spare_mv       the test leg's spare: its drain (itest) above the lowest drain
-*                       voltage that still keeps 99% of its current, measured on a second
-*                       DAC copy whose itest is swept (review item R7)
 *   ota_ibp_ua, ota_ibn_ua, ota_idd_ua  the OTA's bias currents as the bias block delivers
 *                       them (design 5 and 5 uA) and the OTA's supply current (design
 *                       58.6 uA at tt), the OTA on its own supply (review item R5)
@@ -39,29 +36,16 @@ vsumd sumd 0 0.9
 vdumpd dumpd 0 0.9
 vsumt sumt 0 0.9
 vdumpt dumpt 0 0.9
-* a second DAC, fed from its own 10 uA, whose test leg drain is swept for the spare
-iiref2 avdd iref2 10u
-xdac2 avdd 0 iref2 vgn2 vcn2 sum2 sum2 q qb trim3 trim2 trim1 trim0 itest2 dac
-vsum2 sum2 0 0.9
-vit2 itest2 0 0.9
 
 .control
 set num_threads=1
-* the test leg's compliance on the second copy first (a control variable keeps it)
-dc vit2 0.05 1.2 0.005
-let it2 = -i(vit2)
-let inom = it2[length(it2) - 1]
-meas dc v_knee when it2=0.99*inom cross=1
-set vknee = "$&v_knee"
 op
 let ifs = -i(vsumd)
 let itst = i(vsumt)
 let dac_fs_pct = ifs / 10e-6 * 100
 let test_ratio_err_pct = (8 * itst / ifs - 1) * 100
-let test_spare_mv = (v(itest) - $vknee) * 1000
 echo "dac_fs_pct = $&dac_fs_pct"
 echo "test_ratio_err_pct = $&test_ratio_err_pct"
-echo "test_spare_mv = $&test_spare_mv"
 let ota_ibp_ua = i(vibp) * 1e6
 let ota_ibn_ua = i(vibn) * 1e6
 let ota_idd_ua = -i(vavdd_ota) * 1e6

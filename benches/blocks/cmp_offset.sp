@@ -1,5 +1,5 @@
 * cmp_offset: systematic input offset and hysteresis of the comparator (StrongARM + SR latch),
-* no mismatch (the random part is a Pelgrom estimate in docs/blocks/comparator.md).
+* no mismatch (the random part is a Pelgrom estimate in doc/blocks/comparator.md).
 * Corner: edit the three lines marked by .param vdd, .temp and the .lib corner
 * (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C); res/cap models stay nominal there.
 *

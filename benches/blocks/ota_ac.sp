@@ -14,7 +14,7 @@
 .include ../../build/netlist/ota.spice
 
 * transmission gate of lvt devices, about 1 kohm on at 0.9 V (tt): release, park and T-switch halves;
-* the same gate of nfet_01v8 8/0.15 and pfet_01v8 16/0.15 reads 100 kohm at ss 1.62 V -40 C (see docs/blocks/ota.md)
+* the same gate of nfet_01v8 8/0.15 and pfet_01v8 16/0.15 reads 100 kohm at ss 1.62 V -40 C (see doc/blocks/ota.md)
 .subckt tg a b en enb avdd avss
 XN a en b avss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
 XP a enb b avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'

@@ -34,7 +34,7 @@ class Sch:
         s.note(x + 60, y - 40, note)
     def res(s, name, p, m, b, W, L, note=""):
         x, y = s._pos()
-        s.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} model=res_high_po spiceprefix=X mult=1}}")
+        s.lines.append(f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L={L} model=res_high_po_0p35 spiceprefix=X mult=1}}")
         s.lab(x, y - 30, p, 1); s.lab(x, y + 30, m, 1); s.lab(x - 20, y, b, 0)
         s.note(x + 60, y - 40, note)
     def mim(s, name, top, bot, W, L, note=""):

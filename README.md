@@ -38,8 +38,8 @@ at every corner, and no block is drawn yet.
 | top | spice/alacount_analog.spice | the blocks, Cint, the reset T-switch, clr = rst or hold, estimated wire loads |
 | logic | rtl/alacount_logic.sv | reset sequence, 16 settling clocks, 256-clock windows, count, valid, pass (30 to 34 in test mode), ovr |
 
-Block detail, with each block's own bench figures: docs/blocks/. The datasheet:
-docs/datasheet.md. The review table: docs/review.md. Design failures: docs/design-notes.md.
+Block detail, with each block's own bench figures: doc/blocks/. The datasheet:
+doc/datasheet.md. The review table: doc/review.md. Design failures: doc/design-notes.md.
 
 ## Results
 
@@ -75,7 +75,7 @@ scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff r
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the whole channel at 5 uA at the typical corner (prints the count and writes
-docs/plots/demo_5u.png of vout and the bits; about 3 minutes):
+doc/plots/demo_5u.png of vout and the bits; about 3 minutes):
 
     make demo
 

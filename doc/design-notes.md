@@ -1,7 +1,7 @@
 # Alacount design notes
 
 Each design failure met on the way: what failed, its cause, its fix. Block-level detail is
-in docs/blocks/CELL.md; the lines here are the short record. All runs are on the schematic
+in doc/blocks/CELL.md; the lines here are the short record. All runs are on the schematic
 (no block is drawn yet).
 
 ## OTA (xschem/ota.sch)
@@ -66,7 +66,7 @@ in docs/blocks/CELL.md; the lines here are the short record. All runs are on the
   Fix: the reduction-XOR form `(^{...}) !== 1'bx`; a copy of the logic with its count left
   unreset shows the check still fires (tests/test_logic.py).
 - The first window after a dark period read 7 at 0.5 uA (ideal 12.8, -5.8 counts; second
-  design review, case 2; benches/dark.sp at ff_hot, docs/runs/dark.txt). Cause: with no
+  design review, case 2; benches/dark.sp at ff_hot, doc/runs/dark.txt). Cause: with no
   input and an error current out of sum (the leak bench reads -0.0011 nA at ff_hot), q stays
   0 and nothing stops vout drifting to its rail; the charge on Cint is then paid back out of
   the next window. Fix: the logic restarts the sequence after every window with no ones,

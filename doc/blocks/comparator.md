@@ -169,7 +169,7 @@ Reading of these figures:
 - No noise analysis.
 - No sf/fs corners.
 - Only the three listed corners.
-- No run with the real DAC drivers as load. The DAC's drivers (docs/blocks/dac.md) are
+- No run with the real DAC drivers as load. The DAC's drivers (doc/blocks/dac.md) are
   inverters with p 1/0.15 and n 0.42/0.5 gates, about 5 fF each, so the 30 fF loads here
   are pessimistic.
 - No internal wire loads inside the cells.
@@ -218,4 +218,4 @@ Reading of these figures:
   the band.
 - Leakage at ff 85 C is 0.46 to 0.62 uA with the clock stopped, mostly from the lvt pair
   and the buffers. This is within the 15 uA budget but not zero.
-- The failures above belong in docs/design-notes.md (not written by this helper).
+- The failures above belong in doc/design-notes.md (not written by this helper).

@@ -10,8 +10,8 @@ in ngspice with the kit's models, the logic in Icarus through d_cosim. No block 
 extracted yet, and the real-number model is not built: the rows that ask for an extracted
 layout or the model are open (signoff/pending). Each figure names its run:
 - "signoff run": `signoff run signoff/alacount.toml` (CI's command, `make check`), 2026-12-20;
-- "make X": a recorded sweep, its output in docs/runs/;
-- "block bench": a leaf cell's own bench in benches/blocks/, docs/blocks/CELL.md.
+- "make X": a recorded sweep, its output in doc/runs/;
+- "block bench": a leaf cell's own bench in benches/blocks/, doc/blocks/CELL.md.
 
 Corners: tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance);
 ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
@@ -100,7 +100,7 @@ the test leg's spare: its drain above the lowest drain voltage that keeps 99% of
 
 ## Over range (make overrange)
 
-12 uA for two windows, then 9 uA, tt, schematic, `make overrange` (docs/runs/overrange.txt):
+12 uA for two windows, then 9 uA, tt, schematic, `make overrange` (doc/runs/overrange.txt):
 
 | window | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
@@ -112,7 +112,7 @@ the pin fell to 0.44 V) is paid back at 10 uA - 9 uA within the first window aft
 returns; the next windows read 230 (ideal 230.4). A designer who needs the first window after
 an over-range right can pulse rst_n or toggle tm_req, which clears it at once.
 
-## Blocks (block benches, schematic; detail in docs/blocks/)
+## Blocks (block benches, schematic; detail in doc/blocks/)
 
 | block | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
