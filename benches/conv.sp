@@ -13,7 +13,7 @@ Alacount conv: the whole channel on transistors converts one input current over 
 
 .control
 set num_threads=1
-tran 2n 30.2u
+tran 2n 30.2u 0 20n
 * the first window ends where valid first rises; read the count half a period later
 meas tran t_valid when v(valid)=$&vdd_c/2 rise=1
 let t_read = t_valid + 50n

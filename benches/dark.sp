@@ -17,7 +17,7 @@ ilight vref iin pwl(0 0 29.65u 0 29.66u 0.5u)
 
 .control
 set num_threads=1
-tran 2n 58u
+tran 2n 58u 0 20n
 let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c
 meas tran t1 when v(valid)=$&vdd_c/2 rise=1
 meas tran t2 when v(valid)=$&vdd_c/2 rise=2

@@ -19,7 +19,7 @@ ical vref iin pwl(0 0 15.5u 0 15.6u 10n)
 
 .control
 set num_threads=1
-tran 2n 28.2u
+tran 2n 28.2u 0 20n
 let vdiff = v(xdut.vout) - v(xdut.sum)
 wrdata leak_samples.txt vdiff v(xdut.vout) v(q)
 .endc

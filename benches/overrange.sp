@@ -14,7 +14,7 @@ iover vref iin pwl(0 0 1u 3u 55.3u 3u 55.31u 0)
 
 .control
 set num_threads=1
-tran 2n 132.2u
+tran 2n 132.2u 0 20n
 let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c
 let w = 1
 while w le 5

@@ -12,7 +12,7 @@ Alacount test: the whole channel on transistors in test mode, no input current
 
 .control
 set num_threads=1
-tran 2n 30.6u
+tran 2n 30.6u 0 20n
 meas tran t_valid when v(valid)=$&vdd_c/2 rise=1
 let t_read = t_valid + 50n
 let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c

@@ -1,8 +1,6 @@
-* cmp_delay: comparator (StrongARM + SR latch) decision delay against overdrive, both signs,
+cmp_delay: comparator (StrongARM + SR latch) decision delay against overdrive, both signs,
 * kickback onto vref and vout, clear, average and static avdd current.
-* Corner: edit .param vdd, .temp and the .lib corner (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C).
-* The .lib corner sets the fets; res/cap models stay nominal in these corner sections (the
-* cell holds no resistor or capacitor).
+* Run: make block BENCH=cmp_delay CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 *
 * Stimulus (all from the bench):
 *   vref: 0.9 V through 100 ohm, 10 fF wire, no decoupling (the top's vref).
@@ -16,13 +14,8 @@
 *   clr : 1 during the supply ramp, then 0; 1 again for clocks 41, 42 (clear test).
 * Loads: q 30 fF (DAC steering driver) + 10 fF (logic input), qb 30 fF.
 * Printed: per clock the delay clk 50 % -> q 50 % (and -> qb 50 %), then the kickback, clear checks and currents.
-.param vdd=1.8
 .param side=0
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/netlist/strongarm.spice
-.include ../../build/netlist/srlatch.spice
-.include ../../spice/comparator.spice
+.include $ROOT/spice/comparator.spice
 
 * supply: ramp 0 -> vdd in 1 us
 Vdd avdd 0 PWL(0 0 1u {vdd})

@@ -1,7 +1,6 @@
-* cmp_offset: systematic input offset and hysteresis of the comparator (StrongARM + SR latch),
+cmp_offset: systematic input offset and hysteresis of the comparator (StrongARM + SR latch),
 * no mismatch (the random part is a Pelgrom estimate in doc/blocks/comparator.md).
-* Corner: edit the three lines marked by .param vdd, .temp and the .lib corner
-* (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C); res/cap models stay nominal there.
+* Run: make block BENCH=cmp_offset CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 *
 * vref: 0.9 V through 100 ohm, 10 fF wire (the top's vref, no decoupling).
 * vout: source behind 20 kohm || 5 pF; vout = 0.9 V - d, d = vref - vout stepped once a
@@ -13,12 +12,7 @@
 * and the number of q edges (must be 2: no glitch or chatter near the threshold), and the
 * largest glitch of q and qb while they should hold: clocks 16..30 (d = -1.5 to -0.1 mV, q = 0)
 * and clocks 47..52 (d = 1.5 to 1.0 mV, q = 1).
-.param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/netlist/strongarm.spice
-.include ../../build/netlist/srlatch.spice
-.include ../../spice/comparator.spice
+.include $ROOT/spice/comparator.spice
 
 Vdd avdd 0 PWL(0 0 1u {vdd})
 Vss avss 0 0

@@ -1,7 +1,6 @@
-* cmp_range: the comparator decides correctly with either input anywhere in 0.55 to 1.25 V and
+cmp_range: the comparator decides correctly with either input anywhere in 0.55 to 1.25 V and
 * the other at 0.9 V (the top's vout swing against vref), with delay and kickback per case.
-* Corner: edit .param vdd, .temp and the .lib corner (tt 1.8 V 27 C; ss 1.62 V -40 C;
-* ff 1.98 V 85 C); res/cap models stay nominal in those .lib sections.
+* Run: make block BENCH=cmp_range CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 *
 * clocks 16..23: vref = 0.9 V; vout = 0.55 1.25 0.65 1.15 0.8 1.0 0.899 0.901 V
 * clocks 24..31: vout = 0.9 V; vref = 1.25 0.55 1.15 0.65 1.0 0.8 0.901 0.899 V
@@ -9,12 +8,7 @@
 * vref: source through 100 ohm, 10 fF wire.  vout: source behind 20 kohm || 5 pF.
 * clk: 10 MHz, 50 %, 1 ns edges, 0 to avdd, through 50 ohm.  Loads: q 40 fF, qb 30 fF.
 * Inputs change mid clock-low (25 ns before the rising edge).
-.param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/netlist/strongarm.spice
-.include ../../build/netlist/srlatch.spice
-.include ../../spice/comparator.spice
+.include $ROOT/spice/comparator.spice
 
 Vdd avdd 0 PWL(0 0 1u {vdd})
 Vss avss 0 0

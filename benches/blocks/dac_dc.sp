@@ -1,14 +1,7 @@
-* dac_dc: DC bench of the feedback DAC with its bias block and test branch (schematics).
+dac_dc: DC bench of the feedback DAC with its bias block and test branch (schematics).
 * sum and dump held at 0.9 V by sources, iref a 10 uA source from avdd; OTA bias loads are
-* transistor copies of the OTA's diodes. Corner: tt here; the ss and ff runs swap the .lib line
-* and .temp/vdd (res and cap nominal in the kit's ss/ff sections; dac_corner_ss_cold.sp gives ss
-* with high resistors for the headroom row).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include ../../build/netlist/dac.spice
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/testbranch.spice
+* transistor copies of the OTA's diodes.
+* Run: make block BENCH=dac_dc CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 
 Vdd avdd 0 {vdd}
 Iref avdd iref 10u

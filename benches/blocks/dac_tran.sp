@@ -1,12 +1,8 @@
-* dac_tran: charge per DAC on-event. q follows a 10 MHz clock pattern 1010 (one on-event every
+dac_tran: charge per DAC on-event. q follows a 10 MHz clock pattern 1010 (one on-event every
 * 200 ns, q high 100 ns = T), driven by a real inverter chain from a 50 ohm source with 1 ns
 * edges; qb comes one inverter earlier, as from a latch. sum and dump held at 0.9 V by sources.
 * Error = charge into sum over one 200 ns period minus IFS * T, IFS the settled on-current.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include ../../build/netlist/dac.spice
-.include ../../build/netlist/bias.spice
+* Run: make block BENCH=dac_tran CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 
 Vdd avdd 0 {vdd}
 Iref avdd iref 10u

@@ -1,17 +1,11 @@
-* ota_ac: open-loop gain of the integrator OTA and its loop gain in the three loops it sees
+ota_ac: open-loop gain of the integrator OTA and its loop gain in the three loops it sees
 * (normal mode, test mode, reset), by Middlebrook's double injection at the OTA output.
-* Corner: tt 1.8 V 27 C as written; for ss 1.62 V -40 C or ff 1.98 V 85 C replace the
-* .lib section, .param vdd and .temp (res/cap corners stay nominal: the .lib corner sets
-* the MOS models only). Run from any folder: ngspice -b ota_ac.sp
+* Run: make block BENCH=ota_ac CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 * Loop break: node a = OTA output pin, node b = vout net (Cint bottom plate, comparator
 * gate, wire). Copy "v" injects a series voltage (Tv = -v(a)/v(b)); copy "i" injects a
 * current into a (Ti = -i_driver/i_load); T = (Tv*Ti - 1)/(Tv + Ti + 2). Each copy has its
 * own vref source so that the injections do not couple. The DC loop is closed by a 1e9 H
 * inductor from vout to sum (resonance with Cint near 2 Hz, far below the band).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
-.include ../../build/netlist/ota.spice
 
 * transmission gate of lvt devices, about 1 kohm on at 0.9 V (tt): release, park and T-switch halves;
 * the same gate of nfet_01v8 8/0.15 and pfet_01v8 16/0.15 reads 100 kohm at ss 1.62 V -40 C (see doc/blocks/ota.md)

@@ -1,12 +1,7 @@
-* ota_op: operating point of the integrator OTA in unity gain at vref = 0.9 V (branch
+ota_op: operating point of the integrator OTA in unity gain at vref = 0.9 V (branch
 * currents, node voltages, supply current), output swing with 0 and +-20 uA loads, and
 * start-up from a supply ramp (the OTA is not self-biased: its bias currents ramp with avdd).
-* Corner: tt 1.8 V 27 C as written; for ss 1.62 V -40 C or ff 1.98 V 85 C replace the .lib
-* section, .param vdd and .temp (res/cap corners nominal: the .lib corner sets the MOS models).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
-.include ../../build/netlist/ota.spice
+* Run: make block BENCH=ota_op CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 
 Vdd avdd 0 {vdd}
 * unity-gain follower at vref = 0.9 V (through 100 ohm); bias currents as the bias block gives them

@@ -1,4 +1,4 @@
-* ota_settle: netlist-level sanity deck. The OTA integrates on Cint 5 pF with the normal-mode
+ota_settle: netlist-level sanity deck. The OTA integrates on Cint 5 pF with the normal-mode
 * loads (release switch to the sensor 10 pF + 100 Mohm, 0.2 pF at sum, comparator gate and
 * 50 fF wire at vout). Sequence: reset through the T-switch for 1 us (pin parked); then
 * (1) one 10 uA DAC pulse of 100 ns (1.5 to 1.6 us): residual at the next clock edge (1.7 us)
@@ -7,12 +7,7 @@
 *     charge-balanced pattern: sum-node deviation and vout at the clock edges.
 * The DAC is an ideal current sink with 1 ns edges (stimulus); switch gates are driven
 * through 50 ohm with 1 ns edges.
-* Corner: tt 1.8 V 27 C as written; for ss 1.62 V -40 C or ff 1.98 V 85 C replace the .lib
-* section, .param vdd and .temp (res/cap corners nominal: the .lib corner sets the MOS models).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
-.include ../../build/netlist/ota.spice
+* Run: make block BENCH=ota_settle CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 
 .subckt tg a b en enb avdd avss
 XN a en b avss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'

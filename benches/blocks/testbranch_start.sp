@@ -1,13 +1,8 @@
-* testbranch_start: start-up and settling of the test branch's follower loop (itest -> lvt
+testbranch_start: start-up and settling of the test branch's follower loop (itest -> lvt
 * follower -> vgp -> PMOS mirror -> itest). avdd and iref ramp from 0 in 1 us, tm = 1, q = 0
 * (DAC to dump): the current into sum is the test current alone. Judged: it settles to
 * 1.25 uA with no sustained ringing (peak-to-peak over the last 2 us).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include ../../build/netlist/dac.spice
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/testbranch.spice
+* Run: make block BENCH=testbranch_start CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 Vdd avdd 0 pwl(0 0 1u {vdd})
 Iref avdd iref pwl(0 0 1u 10u)
 Vsum sum 0 0.9
