@@ -1,6 +1,6 @@
 # bias: unit copies for the OTA and the test branch
 
-Leaf cell `xschem/bias.sch` / `bias.sym` (written by xschem/drawing/bias.py, `make schematics`); netlist `make build/netlist/bias.spice`.
+Leaf cell `xschem/bias.sch` / `bias.sym`; the .sch is the source, drawn in xschem with each size's reason beside its device. Netlist: `make build/netlist/bias.spice`.
 Nine copies of the DAC unit (nfet_01v8 4/16, res_high_po 0.35 x 160, cascode nfet_01v8 8/2)
 on the DAC's vgn and vcn, outside the DAC array, and a PMOS turnaround. Every current is a
 copy of iref through the DAC's master; nothing here is self-biased; nothing switches.

@@ -13,9 +13,8 @@ Sources:
   `.subckt comparator avdd avss inp inn clk clr q qb`. It holds one strongarm and one
   srlatch (outn -> s_n, outp -> r_n) and nothing ideal.
 
-Netlists: `make build/netlist/strongarm.spice build/netlist/srlatch.spice`. The schematics
-are written by xschem/drawing/comparator.py (`make schematics`), and each size has its
-reason in a text beside the device.
+Netlists: `make build/netlist/strongarm.spice build/netlist/srlatch.spice`. The .sch files
+are the sources, drawn in xschem, and each size has its reason in a text beside the device.
 
 ## Circuit
 

@@ -1,6 +1,6 @@
 # dac: the never-off feedback DAC
 
-Leaf cell `xschem/dac.sch` / `dac.sym` (written by xschem/drawing/dac.py, `make schematics`). Netlist: `make build/netlist/dac.spice`.
+Leaf cell `xschem/dac.sch` / `dac.sym`; the .sch is the source, drawn in xschem with each size's reason beside its device. Netlist: `make build/netlist/dac.spice`.
 A 10 uA NMOS current sink made of 1.25 uA degenerated, cascoded units, copied from the
 bench's 10 uA reference. A complementary steering pair sends it to `sum` (q = 1) or to
 `dump` (q = 0): it never turns off. A 4-bit offset-binary fine cell trims full scale by

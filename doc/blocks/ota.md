@@ -6,9 +6,8 @@ output, and a 0.52 pF MIM capacitor on the output for compensation. Every bias i
 copy of the two 5 uA currents from the bias block. The cell has no ideal source, and it
 has no self-biased loop, so it needs no start-up circuit.
 
-Source: `xschem/ota.sch`, `xschem/ota.sym`. The netlist is built by
-`make build/netlist/ota.spice`. The schematic is written by xschem/drawing/ota.py
-(`make schematics`), and each size has its reason in a text beside the device.
+Source: `xschem/ota.sch`, drawn in xschem with each size's reason in a text beside the
+device, and `xschem/ota.sym`. The netlist is built by `make build/netlist/ota.spice`.
 
 ## Ports (subcircuit order)
 

@@ -1,6 +1,6 @@
 # testbranch: test current turnaround and release switch
 
-Leaf cell `xschem/testbranch.sch` / `testbranch.sym` (written by xschem/drawing/testbranch.py, `make schematics`); netlist `make build/netlist/testbranch.spice`.
+Leaf cell `xschem/testbranch.sch` / `testbranch.sym`; the .sch is the source, drawn in xschem with each size's reason beside its device. Netlist: `make build/netlist/testbranch.spice`.
 Turns the DAC's 1.25 uA test unit (a sink at `itest`) around with a cascoded pfet_01v8 mirror
 and sources it into `sum` (tm = 1) or `dump` (tm = 0); it never turns off. Holds the release
 switch of the sensor pin and its own logic (tmb, nor, inverters).
