@@ -13,12 +13,14 @@ SWEEPS := benches/sweeps.toml
 RUNS := doc/runs
 
 
-.PHONY: all help netlists logic build layout block test signoff check demo trim overrange spare crossings gradient plots clean
+.PHONY: all help netlists logic build layout layout-plots block test signoff check demo trim overrange spare crossings gradient plots clean
 
 all: build
 
 help:
 	@echo "make build      netlists from xschem and the compiled logic"
+	@echo "make layout     GDS of every drawn block (layout/*.tcl) in build/layout"
+	@echo "make layout-plots  doc/plots/layout_CELL.png from those GDS"
 	@echo "make test       pytest: measurement code and the logic"
 	@echo "make signoff    signoff run on each configuration in signoff/, then the pending list"
 	@echo "make check      build, test, signoff (what CI runs)"
@@ -42,7 +44,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 netlists: $(NETLISTS)
 
 # ---- layout: one Magic Tcl script a drawn block, run in build/layout -----------------
-DRAWN := ota dac testbranch
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -53,6 +55,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@grep '^centroid' $(@D)/$*.magic.log || true
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# pictures in the kit's layer colours; KLayout's Python module is in $(PYTHON_EXE)
+layout-plots: layout
+	for c in $(DRAWN); do $(or $(PYTHON_EXE),$(PY)) meas/plot_layout.py $(BUILD)/layout/$$c.gds doc/plots/layout_$$c.png; done
 
 # ---- logic: compiled for ngspice's d_cosim (Icarus) --------------------------------------
 $(BUILD)/logic/alacount_logic.vvp: rtl/alacount_logic.sv
@@ -67,7 +73,7 @@ build: netlists logic
 test: build
 	$(PY) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
