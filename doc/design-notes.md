@@ -1,8 +1,8 @@
 # Alacount design notes
 
 Each design failure met on the way: what failed, its cause, its fix. Block-level detail is
-in doc/blocks/CELL.md; the lines here are the short record. All runs are on the schematic
-(no block is drawn yet).
+in the block pages; the lines here are the short record. Runs are on the schematic unless a
+section says it is about a layout.
 
 ## OTA (xschem/ota.sch)
 
@@ -56,6 +56,23 @@ in doc/blocks/CELL.md; the lines here are the short record. All runs are on the 
   into a plain NMOS sink that works at 0.15 V.
 - Test steering with an nfet_01v8_lvt pair passed 0.19 of 1.25 uA at ss_cold. Cause: 0.72 V
   of Vgs with body effect. Fix: a pfet_01v8_lvt pair.
+
+## DAC layout (layout/dac.tcl)
+
+- A snake resistor of 8 fingers of 20 um extracted as l = 156.75 um, 2% under the
+  schematic's 160 and outside LVS's 1%. Cause: Magic counts the bends and the two end
+  regions of a snake, about +0.13 um a finger and -4.29 um in all. Fix: 13 fingers of
+  12.51 um, extracted as 160.03 um (Rb and Rvcn sized the same way).
+- The cascodes came out 16 um wide. Cause: the generator's w is the width of one finger,
+  not the total. Fix: w 4 with nf 2 for the 8/2 cascode.
+- DRC failed between each unit's resistor and its left neighbour's cascode at a 17.0 um
+  pitch (poly.9, rpm.3: 0.48 and 0.525 um from the resistor to n diffusion). Fix: the
+  resistor moved 0.2 um right over its mirror, pitch 17.2 um.
+- The generator's 2/0.15 nf 2 steering switch put one gate contact at the bottom, where the
+  source and drain leave for their tracks. Fix: each switch as two nf 1 halves, which LVS
+  merges.
+- iout carried 187 fF of wiring with every row track drawn full length. Fix: a track is
+  drawn only in rows where a unit lands on it, from the leftmost via (121 fF).
 
 ## Channel (spice/alacount_analog.spice, benches/)
 

@@ -43,7 +43,7 @@ bench's 10 uA reference. A complementary steering pair sends it to `sum` (q = 1)
   (the master's 1/gm through degeneration); the extra cap is for the bias block's legs that
   hang on vgn/vcn. vcn: 50 kohm x 0.85 pF, about 4 MHz, holds the cascode gates against
   the 20 mV steps of iout at each q edge (measured vcn ripple 0.2 to 0.5 mV p-p).
-- Dummies: not drawn in this first cut (layout issue).
+- Dummies: drawn around the unit array (see Layout); LVS drops them as shorted devices.
 
 ## Measured (schematic; benches in benches/blocks)
 
@@ -83,7 +83,7 @@ instance its own draw; the figures move between draws):
   of the DAC alone (itest into a source) gave 0.30% for the NMOS part, so the PMOS mirror
   (13/13, 169 um2 a device) carries about 0.56%.
 
-Not run: extracted layout (no layout yet); dummies; corners other than the three above;
+Not run on the schematic: corners other than the three above;
 the per-pulse error with the real latch and OTA (bench uses inverters and ideal sum/dump
 sources); noise.
 
@@ -98,3 +98,83 @@ sources); noise.
   two unit instances, each with its own unit resistor, drains joined.
 - Steering drop at ss_cold: W 2 lvt switches left iout at 0.77 V; fingers to iout and to
   dump then split unevenly (IFS 99.88%). Fix: W 4 (iout 0.81 V, IFS 99.92%).
+
+## Layout
+
+`layout/dac.tcl` draws the cell with the kit's Magic device generators and paints the wires
+between them; `make build/layout/dac.gds` runs it and prints the group centroids.
+
+![DAC layout: unit array, fine fingers (lower right), trim and steering switches (lower left)](../plots/layout_dac.png)
+
+The units sit in a grid of 8 x 5 slots of 17.2 x 19.0 um. A unit has its mirror (4/16) at
+the bottom, its resistor above it and its cascode (8/2, nf 2) beside the resistor. The
+resistor is the generator's snake: 13 fingers of 12.51 um, which Magic extracts as
+l = 160.03 um. It is one device with one pair of ends, so no end resistance is added. The
+extra 0.03 um moves vgn by about 40 uV and no current, because master and output resistors
+move together. Rb and Rvcn are snakes too (extracted 24.99 and 50.01 um).
+
+The pattern, top row first (M master, O output, F fine, T test, D dummy; the corners hold
+the vgn cap C, the vcn cap K and the bias resistors R):
+
+| row | slots |
+|---|---|
+| 4 | R D D D D D D K |
+| 3 | D M O M F M O D |
+| 2 | D M O O T O M D |
+| 1 | D O M F M O M D |
+| 0 | D D D D D D D C |
+
+Each group is point-symmetric about the array centre, so a linear gradient cancels in
+master, output and fine. The output's odd unit and the test unit share the pair next to the
+centre. Centroids of the mirrors, from the drawn positions (`make layout` prints them;
+every unit's position is written to build/layout/dac.units.txt):
+
+| group | x (um) | y (um) | off the master |
+|---|---|---|---|
+| master | 68.990 | 40.735 | |
+| output | 67.761 | 40.735 | -1.23 um (PX/14) |
+| fine | 68.990 | 40.735 | 0 |
+| test | 77.590 | 40.735 | +8.60 um (PX/2) |
+
+At code 8 the full scale is the output units plus half the fine cell, whose centroid lies
+1.08 um from the master's. The 19 dummy units have every terminal on avss. The extraction
+holds 57 dummy MOS and 19 dummy resistors, and LVS drops them all as shorted devices.
+
+The 64 fine fingers (1/4) lie in four rows of 16 under the array, two rows facing each
+track band. The iout, dump and trim groups are each point-symmetric about the block centre,
+except t0 (one finger), which pairs with a dump finger next to the centre. The steering
+switches are drawn as two parallel 2/0.15 halves each; LVS merges them into the schematic's
+4/0.15.
+
+Each row carries met2 tracks, drawn only where a unit lands on them, which end on met3
+spines at the right edge (avss, vgn, vcn, iout, itest, xf). The pins are on met2 at the left
+ends of their tracks (iref, avdd, sum, dump, q, qb, trim3 to trim0) and on met3 at the top
+of the spines (avss, vgn, vcn, itest).
+
+Size 146.9 x 113.5 um (signoff reads 16,724 um2), about 42% of the drawn core's
+200 x 200 um budget; the unit array is 137.6 x 95 um of it.
+
+`signoff run signoff/dac.toml` (about 25 s) gives:
+
+| check | result |
+|---|---|
+| drc (KLayout deck and Magic's full rules) | no violation |
+| lvs | 142 devices and 14 ports match |
+| pex | 814 fF of wiring (iout 121 fF, vgn 248 fF, vcn 251 fF, xf 101 fF) |
+| fault dummy_drain_on_iout | caught by lvs (49 nfet_01v8 in the layout, 48 in the schematic) |
+
+Full scale at code 8, DAC alone (benches/blocks/dac_fs.sp: iref 10 uA, sum and dump at
+0.9 V, q = 1, itest at 1 V), row full_scale, limit 99 to 101%:
+
+| corner | extracted (signoff run) | schematic (`signoff sim ... --schematic`) |
+|---|---|---|
+| tt | 99.999% | 99.999% |
+| ss_cold | 99.909% | 99.923% |
+| ff_hot | 100.008% | 100.01% |
+
+A one-off run of dac_tran.sp with the extracted netlist in place of the schematic gave
+0.32 fC per on-event at tt (1.25 fC on the schematic).
+
+Not run on the layout: the 40 mismatch draws (the channel's configuration still simulates
+the DAC's schematic), the gradient run over the drawn positions, the trim sweep and the
+per-pulse charge at ss_cold and ff_hot.
