@@ -132,9 +132,9 @@ every unit's position is written to build/layout/dac.units.txt):
 | group | x (um) | y (um) | off the master |
 |---|---|---|---|
 | master | 68.990 | 40.735 | |
-| output | 67.761 | 40.735 | -1.23 um (PX/14) |
+| output | 67.761 | 40.735 | -1.23 um (a fourteenth of the pitch) |
 | fine | 68.990 | 40.735 | 0 |
-| test | 77.590 | 40.735 | +8.60 um (PX/2) |
+| test | 77.590 | 40.735 | +8.60 um (half the pitch) |
 
 At code 8 the full scale is the output units plus half the fine cell, whose centroid lies
 1.08 um from the master's. The 19 dummy units have every terminal on avss. The extraction
