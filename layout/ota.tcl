@@ -1,0 +1,395 @@
+# ota: folded-cascode integrator OTA, kit device generators and hand-painted wires
+
+drc off
+snap internal
+cellname rename (UNNAMED) ota
+load ota
+
+# ---- devices and their terminal geometry
+# Every device has its own guard ring and one gate contact (top or bottom). Positions are
+# the centre of the generated cell, in um. Left and right S/D stripes are "l" and "r".
+proc dev {name model w l x y gate ring} {
+  global D
+  set p [string match *pfet* $model]
+  box ${x}um ${y}um ${x}um ${y}um
+  magic::gencell sky130::$model $name w $w l $l nf 1 guard 1 \
+      topc [expr {$gate eq "top"}] botc [expr {$gate eq "bot"}] \
+      viagt [expr {$ring eq "top" ? 100 : 0}] viagb [expr {$ring eq "bot" ? 100 : 0}]
+  select cell $name
+  lassign [box values] x1 y1 x2 y2
+  move e [format %.3f [expr {$x - ($x1 + $x2) * 0.0025}]]um
+  move n [format %.3f [expr {$y - ($y1 + $y2) * 0.0025}]]um
+  set D($name) [list $p $w $l $x $y $gate]
+}
+
+proc sdx {name side} {
+  global D
+  lassign $D($name) p w l x
+  expr {$side eq "l" ? $x - $l / 2.0 - 0.145 : $x + $l / 2.0 + 0.145}
+}
+
+# diffusion span and gate strap height
+proc diff {name} {
+  global D
+  lassign $D($name) p w l x y gate
+  set off [expr {($p ? 0.18 : 0.155) * ($gate eq "top" ? -1 : 1)}]
+  list [expr {$y + $off - $w / 2.0}] [expr {$y + $off + $w / 2.0}]
+}
+
+proc gy {name} {
+  global D
+  lassign $D($name) p w l x y gate
+  set d [expr {$w / 2.0 + ($p ? 0.14 : 0.12)}]
+  expr {$gate eq "top" ? $y + $d : $y - $d}
+}
+
+# channel centre, for centroids
+proc centre {name} {
+  global D
+  lassign [diff $name] lo hi
+  list [lindex $D($name) 3] [expr {($lo + $hi) / 2.0}]
+}
+
+# ---- paint
+proc rect {layer x1 y1 x2 y2} {
+  set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+  set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+  box [format %.3f $xa]um [format %.3f $ya]um [format %.3f $xb]um [format %.3f $yb]um
+  paint $layer
+}
+
+proc via {type x y} {
+  set h [dict get {via1 0.13 via2 0.14 via3 0.16} $type]
+  rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via1 onto a horizontal met1 line, padded so that met1 surrounds it along the line
+proc v1 {x y} {
+  rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+  via via1 $x $y
+}
+
+# via1 onto a source/drain stripe, padded along the stripe
+proc v1s {x y} {
+  rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  via via1 $x $y
+}
+
+proc m2 {x y1 y2} { rect metal2 [expr {$x - 0.14}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.14}] [expr {max($y1, $y2) + 0.2}] }
+proc m3 {y x1 x2} { rect metal3 [expr {min($x1, $x2) - 0.25}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.2}] }
+proc m4 {x y1 y2} { rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.25}] }
+proc m1h {y x1 x2 {h 0.115}} { rect metal1 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
+proc m1v {x y1 y2 {h 0.15}} { rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
+
+# stripe to a met3 trunk at height t: via1 near the stripe's end, met2 up or down, via2
+proc tap {name side t} {
+  set x [sdx $name $side]
+  lassign [diff $name] lo hi
+  if {$t > $hi} {
+    set v [expr {$hi - 0.2}]
+  } elseif {$t < $lo} {
+    set v [expr {$lo + 0.2}]
+  } else {
+    set v $t
+  }
+  v1s $x $v
+  m2 $x $v $t
+  via via2 $x $t
+}
+
+# gate strap to a met3 trunk
+proc gtap {name t} {
+  global D
+  set x [lindex $D($name) 3]
+  set g [gy $name]
+  v1 $x $g
+  m2 $x $g $t
+  via via2 $x $t
+}
+
+# stripe joined in met1 to a rail or gate line at height t
+proc patch {name side t} {
+  set x [sdx $name $side]
+  lassign [diff $name] lo hi
+  set e [expr {$t > $hi ? $hi - 0.1 : $lo + 0.1}]
+  rect metal1 [expr {$x - 0.115}] $e [expr {$x + 0.115}] $t
+}
+
+# met1 to met4 stack
+proc stack {x y} {
+  v1 $x $y
+  rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  via via2 $x $y
+  rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+  via via3 $x $y
+  rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc pin {name layer x y index} {
+  box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+  label $name c $layer
+  port make $index
+}
+
+set PL sky130_fd_pr__pfet_01v8_lvt
+set N  sky130_fd_pr__nfet_01v8
+set NL sky130_fd_pr__nfet_01v8_lvt
+
+# ---- rows, bottom to top
+# band C: input pair, tail and bias row, all NMOS cells standing on y = 0
+# band B: PMOS cascodes and vbpc leg (left), NMOS mirror (middle), CC (right)
+# band A: the two rows of 8/2 lvt PMOS units on ibp
+set yPair 5.84
+set yTail 2.34
+set yP3 20.42
+set yM 17.14
+set yC [expr {$yM + 3.98}]
+set yP2 31.26
+set yP1 [expr {$yP2 + 9.84}]
+
+# trunks (met3)
+set tInp -1.2
+set tInn -1.9
+set tVbnc 6.1
+set tTail 12.3
+set tF1c 13.0
+set tF2c 13.7
+set tVbpc 14.4
+set tS1 18.8
+set tS2 19.5
+set tOut 23.6
+set tM 24.3
+set tF1 35.85
+set tF2 36.55
+
+# ---- input pair: ABBA, so a gradient along the row moves both sides alike
+set pairs {MN1a inp MN2a inn MN2b inn MN1b inp}
+set i 0
+foreach {name g} $pairs {
+  dev $name $NL 10 0.5 [expr {1.175 + 2.65 * $i}] $yPair bot bot
+  incr i
+}
+
+# ---- tail units, ibn diode, vbpc leg and vbnc leg
+set x 10.6
+foreach {name model w l} {MNBP N 3 2  MNTa N 3 1  MNTb N 3 1  MNTc N 3 1  MNTd N 3 1  MNTe N 3 1
+                          MNB N 3 1  MNBD N 1.5 0.5  MNBT N 1 8} {
+  set hw [expr {$l / 2.0 + 0.925}]
+  set hh [expr {$w / 2.0 + 0.84}]
+  dev $name [set $model] $w $l [expr {$x + $hw}] $hh top bot
+  set x [expr {$x + 2 * $hw + 0.3}]
+}
+
+# ---- PMOS cascodes and the vbpc diode stack, tops on band A
+set xC1 [expr {1.98 + 3.96 * 2 + 1.045}]
+dev MPC1 $PL 10 1 $xC1 $yP3 top bot
+dev MPC2 $PL 10 1 [expr {$xC1 + 2.96}] $yP3 top bot
+dev MPBD $PL 10 1 [expr {$xC1 - 2.96}] $yP3 top bot
+dev MPBT $PL 1 2 [expr {$xC1 - 2.96 - 3.46}] [expr {$yP3 + 4.5}] top bot
+
+# ---- NMOS mirror and its cascodes: ABBA columns, the cascode above its mirror device
+# The cascode sits 0.25 um left so that the two source/drain stripes line up.
+set cols {1a 2a 2b 1b}
+for {set i 0} {$i < 4} {incr i} {
+  set c [expr {18.025 + 3.15 * $i}]
+  set k [lindex $cols $i]
+  dev MNM$k $N 2 1 $c $yM top bot
+  dev MNC$k $N 2 0.5 [expr {$c - 0.25}] $yC top bot
+}
+
+# ---- folding units: two rows of ABBA, the second row mirrored, so both sides share one
+# centroid in x and in y. MPD1, MPD2 and MPBN are units of the same mirror at the row ends.
+set row1 {MPD1 MPF1a MPF2a MPF2b MPF1b MPF1c MPF2c MPF2d MPF1d MPF1e MPF2e MPD2}
+set row2 {MPBN MPF2f MPF1f MPF1g MPF2g MPF2h MPF1h MPF1i MPF2i MPF2j MPF1j DUMP}
+for {set k 0} {$k < 12} {incr k} {
+  set x [expr {1.98 + 3.96 * $k}]
+  dev [lindex $row1 $k] $PL 8 2 $x $yP1 bot top
+  dev [lindex $row2 $k] $PL 8 2 $x $yP2 top bot
+}
+
+# ---- CC, 16 x 16 MIM: top plate on out, bottom plate on avss
+box 38.59um 16.0um 38.59um 16.0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w 16 l 16
+select cell XCC
+lassign [box values] x1 y1 x2 y2
+move e [format %.3f [expr {38.59 - ($x1 + $x2) * 0.0025}]]um
+move n [format %.3f [expr {16.0 - ($y1 + $y2) * 0.0025}]]um
+
+# ---- supply rails on the guard rings
+m1h 0.21 0.1 47.45 0.15
+m1h [expr {$yP1 + 4.655}] 0.2 47.3 0.15
+m1h [expr {$yP2 - 4.655}] 0.2 47.3 0.15
+m1h [expr {$yP3 - 5.655}] 6.7 15.2 0.15
+m1h [expr {$yM - 1.63}] 16.7 28.8 0.15
+m1h [expr {$yC - 1.63}] 16.7 28.3 0.15
+
+foreach name {MNBP MNTa MNTb MNTc MNTd MNTe MNB MNBT MNM1a MNM2a MNM2b MNM1b} { patch $name r [expr {$name in {MNM1a MNM2a MNM2b MNM1b} ? $yM - 1.63 : 0.21}] }
+foreach name $row1 { patch $name r [expr {$yP1 + 4.655}] }
+foreach name $row2 { patch $name [expr {$name eq "MPBN" ? "r" : "l"}] [expr {$yP2 - 4.655}] }
+patch DUMP r [expr {$yP2 - 4.655}]
+patch MPBT l [expr {$yP3 + 4.5 - 1.155}]
+
+# avdd: row 1 to row 2 at both ends, MPBT and the cascode row up to row 2
+foreach x {1.98 45.54} {
+  v1 $x [expr {$yP1 + 4.655}]
+  v1 $x [expr {$yP2 - 4.655}]
+  m2 $x [expr {$yP1 + 4.655}] [expr {$yP2 - 4.655}]
+}
+set x [sdx MPBT l]
+set y [expr {[lindex [diff MPBT] 1] - 0.2}]
+v1s $x $y
+v1 $x [expr {$yP2 - 4.655}]
+m2 $x $y [expr {$yP2 - 4.655}]
+set x [lindex $D(MPBD) 3]
+v1 $x [expr {$yP3 - 5.655}]
+v1 $x [expr {$yP2 - 4.655}]
+m2 $x [expr {$yP3 - 5.655}] [expr {$yP2 - 4.655}]
+
+# avss: mirror rails down to band C through MNTa's source stripe, and the CC bottom plate
+set x [sdx MNTa r]
+foreach y [list 0.21 [expr {$yM - 1.63}] [expr {$yC - 1.63}]] { v1 $x $y }
+m2 $x 0.21 [expr {$yC - 1.63}]
+stack 47.2 0.21
+m4 47.2 0.21 8.2
+
+# ---- ibp: gate lines of both unit rows, jumpers between them, MPD1 and MPD2 as diodes
+# DUMP keeps row 2's last unit alike for its neighbours; every terminal of it is on avdd.
+m1h [gy MPD1] 0.2 47.3
+m1h [gy MPBN] 0.2 [expr {1.98 + 3.96 * 10 + 1.2}]
+for {set k 0} {$k < 11} {incr k} { m1v [expr {1.98 + 3.96 * $k}] [gy MPBN] [gy MPD1] }
+patch MPD1 l [gy MPD1]
+patch MPD2 l [gy MPD2]
+rect metal1 [expr {[sdx DUMP r] - 0.36}] [expr {[lindex [diff DUMP] 1] - 0.1}] [expr {[sdx DUMP r] + 0.115}] [expr {[gy DUMP] + 0.115}]
+
+# ---- f1, f2: unit drains (row 1 left stripe, row 2 right stripe) onto trunks between the
+# rows, then down the cascode source stripes to the input pair's drains
+set xs(1) {}; set xs(2) {}
+foreach row [list $row1 $row2] side {l r} {
+  foreach name $row {
+    if {[regexp {^MPF([12])} $name -> s]} {
+      tap $name $side [set tF$s]
+      lappend xs($s) [sdx $name $side]
+    }
+  }
+}
+m3 $tF1 [tcl::mathfunc::min {*}$xs(1)] [tcl::mathfunc::max {*}$xs(1)]
+m3 $tF2 [tcl::mathfunc::min {*}$xs(2)] [tcl::mathfunc::max {*}$xs(2)]
+foreach {name t tc} [list MPC1 $tF1 $tF1c MPC2 $tF2 $tF2c] {
+  set x [sdx $name l]
+  v1s $x [expr {[lindex [diff $name] 1] - 0.2}]
+  m2 $x $tc $t
+  via via2 $x $t
+  via via2 $x $tc
+}
+tap MN1a l $tF1c
+tap MN1b l $tF1c
+tap MN2a l $tF2c
+tap MN2b l $tF2c
+m3 $tF1c [sdx MN1a l] [sdx MPC1 l]
+m3 $tF2c [sdx MN2a l] [sdx MPC2 l]
+
+# ---- tail
+foreach name {MN1a MN2a MN2b MN1b} { tap $name r $tTail }
+foreach name {MNTa MNTb MNTc MNTd MNTe} { tap $name l $tTail }
+m3 $tTail [sdx MN1a r] [sdx MNTe l]
+
+# ---- inputs
+gtap MN1a $tInp
+gtap MN1b $tInp
+gtap MN2a $tInn
+gtap MN2b $tInn
+m3 $tInp [lindex $D(MN1a) 3] [lindex $D(MN1b) 3]
+m3 $tInn [lindex $D(MN2a) 3] [lindex $D(MN2b) 3]
+
+# ---- ibn: gate line of the tail row, MNB as the diode
+m1h [gy MNB] [expr {[sdx MNBP l] + 0.2}] [expr {[sdx MNB r] - 0.2}]
+patch MNB l [gy MNB]
+
+# ---- vbnc: MPBN drain, down the left edge in met4, across band C to MNBD and the
+# cascode gate line; MNBD is the diode, MNBT hangs under it through xn
+set x [sdx MPBN l]
+stack $x [expr {[lindex [diff MPBN] 0] + 0.4}]
+m4 $x [expr {[lindex [diff MPBN] 0] + 0.4}] $tVbnc
+via via3 $x $tVbnc
+m3 $tVbnc $x [lindex $D(MNBD) 3]
+gtap MNBD $tVbnc
+patch MNBD l [gy MNBD]
+rect metal1 [expr {[sdx MNBD l] - 0.115}] [expr {[gy MNBD] - 0.13}] [lindex $D(MNBD) 3] [expr {[gy MNBD] + 0.13}]
+m1h [gy MNBD] [lindex $D(MNBD) 3] 38.0
+rect metal1 37.7 [expr {[gy MNBT] - 0.1}] 38.0 [expr {[gy MNBD] + 0.115}]
+m1h 0.95 [expr {[sdx MNBD r] - 0.115}] [expr {[sdx MNBT l] + 0.115}] 0.15
+m1h [gy MNC1a] [expr {[lindex $D(MNC1a) 3] - 0.3}] [expr {[lindex $D(MNC1b) 3] + 0.3}]
+set x 25.65
+v1 $x [gy MNC1a]
+m2 $x [gy MNC1a] $tVbnc
+via via2 $x $tVbnc
+
+# ---- vbpc: cascode gate line, MPBD as the diode over MPBT, MNBP's drain
+m1h [gy MPC1] [expr {[lindex $D(MPBT) 3] - 0.9}] [expr {[lindex $D(MPC2) 3] + 0.9}]
+patch MPBD r [gy MPBD]
+m1h [expr {[lindex [diff MPBT] 0] + 0.45}] [expr {[sdx MPBT r] - 0.115}] [expr {[sdx MPBD l] + 0.115}] 0.15
+gtap MPBT $tVbpc
+tap MNBP l $tVbpc
+m3 $tVbpc [lindex $D(MPBT) 3] [sdx MNBP l]
+
+# ---- mirror: s1, s2 between the rows, m and out above
+m1h [gy MNM1a] [expr {[lindex $D(MNM1a) 3] - 0.5}] [expr {[lindex $D(MNM1b) 3] + 0.5}]
+foreach k $cols {
+  set x [sdx MNM$k l]
+  set t [expr {[string index $k 0] == 1 ? $tS1 : $tS2}]
+  v1s $x [expr {[lindex [diff MNM$k] 1] - 0.2}]
+  v1s $x [expr {[lindex [diff MNC$k] 0] + 0.2}]
+  m2 $x [expr {[lindex [diff MNM$k] 1] - 0.2}] [expr {[lindex [diff MNC$k] 0] + 0.2}]
+  via via2 $x $t
+  tap MNC$k r [expr {[string index $k 0] == 1 ? $tM : $tOut}]
+}
+m3 $tS1 [sdx MNM1a l] [sdx MNM1b l]
+m3 $tS2 [sdx MNM2a l] [sdx MNM2b l]
+tap MPC1 r $tM
+tap MPC2 r $tOut
+m3 $tM [sdx MPC1 r] [sdx MNC1b r]
+set x 19.35
+v1 $x [gy MNM1a]
+m2 $x [gy MNM1a] $tM
+via via2 $x $tM
+m3 $tOut [sdx MPC2 r] 27.9
+via via3 27.9 $tOut
+rect metal4 27.7 [expr {$tOut - 0.2}] 30.5 [expr {$tOut + 0.2}]
+
+# ---- ports
+pin avdd metal1 10.0 [expr {$yP1 + 4.655}] 1
+pin avss metal1 10.0 0.21 2
+pin inp metal3 [lindex $D(MN1a) 3] $tInp 3
+pin inn metal3 [lindex $D(MN2a) 3] $tInn 4
+pin out metal3 20.0 $tOut 5
+pin ibp metal1 24.0 [gy MPD1] 6
+pin ibn metal1 20.0 [gy MNB] 7
+
+# ---- centroids of the matched groups, and each matched device's centre
+set groups {
+  pair_a {MN1a MN1b}
+  pair_b {MN2a MN2b}
+  fold_a {MPF1a MPF1b MPF1c MPF1d MPF1e MPF1f MPF1g MPF1h MPF1i MPF1j}
+  fold_b {MPF2a MPF2b MPF2c MPF2d MPF2e MPF2f MPF2g MPF2h MPF2i MPF2j}
+  mirror_a {MNM1a MNM1b}
+  mirror_b {MNM2a MNM2b}
+  cascode_a {MNC1a MNC1b}
+  cascode_b {MNC2a MNC2b}
+}
+set units [open ota.units.txt w]
+foreach {group names} $groups {
+  set sx 0.0; set sy 0.0
+  foreach name $names {
+    lassign [centre $name] x y
+    puts $units [format "%s %s %.3f %.3f" $group $name $x $y]
+    set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+  }
+  puts [format "centroid ota %s %.3f %.3f" $group [expr {$sx / [llength $names]}] [expr {$sy / [llength $names]}]]
+}
+close $units
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "size ota %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+gds write ota
+quit -noprompt
