@@ -54,6 +54,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
+# every block drawn so far, for the analog configurations that judge its GDS
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
 # ---- logic: compiled for ngspice's d_cosim (Icarus) --------------------------------------
 $(BUILD)/logic/alacount_logic.vvp: rtl/alacount_logic.sv
 	@mkdir -p $(@D)
@@ -67,7 +70,7 @@ build: netlists logic
 test: build
 	$(PY) -m pytest -q tests
 
-signoff: build
+signoff: build $(LAYOUTS)
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; \

@@ -43,11 +43,20 @@ proc gy {name} {
   expr {$gate eq "top" ? $y + $d : $y - $d}
 }
 
+# guard-ring met1 on the ring side
+proc ry {name} {
+  global D
+  lassign $D($name) p w l x y gate
+  set d [expr {$w / 2.0 + ($p ? 0.74 : 0.715) - 0.085}]
+  expr {$gate eq "top" ? $y - $d : $y + $d}
+}
+
+proc cx {name} { global D; lindex $D($name) 3 }
+
 # channel centre, for centroids
 proc centre {name} {
-  global D
   lassign [diff $name] lo hi
-  list [lindex $D($name) 3] [expr {($lo + $hi) / 2.0}]
+  list [cx $name] [expr {($lo + $hi) / 2.0}]
 }
 
 # ---- paint
@@ -100,7 +109,7 @@ proc tap {name side t} {
 # gate strap to a met3 trunk
 proc gtap {name t} {
   global D
-  set x [lindex $D($name) 3]
+  set x [cx $name]
   set g [gy $name]
   v1 $x $g
   m2 $x $g $t
@@ -163,9 +172,8 @@ set tF1 35.85
 set tF2 36.55
 
 # ---- input pair: ABBA, so a gradient along the row moves both sides alike
-set pairs {MN1a inp MN2a inn MN2b inn MN1b inp}
 set i 0
-foreach {name g} $pairs {
+foreach name {MN1a MN2a MN2b MN1b} {
   dev $name $NL 10 0.5 [expr {1.175 + 2.65 * $i}] $yPair bot bot
   incr i
 }
@@ -207,50 +215,62 @@ for {set k 0} {$k < 12} {incr k} {
   dev [lindex $row2 $k] $PL 8 2 $x $yP2 top bot
 }
 
-# ---- CC, 16 x 16 MIM: top plate on out, bottom plate on avss
-box 38.59um 16.0um 38.59um 16.0um
+# ---- CC, 16 x 16 MIM: top plate on out, bottom plate on avss; its met3 keeps 1.34 um
+# from every trunk
+set xCC 38.59
+set yCC 16.0
+box ${xCC}um ${yCC}um ${xCC}um ${yCC}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w 16 l 16
 select cell XCC
 lassign [box values] x1 y1 x2 y2
-move e [format %.3f [expr {38.59 - ($x1 + $x2) * 0.0025}]]um
-move n [format %.3f [expr {16.0 - ($y1 + $y2) * 0.0025}]]um
+move e [format %.3f [expr {$xCC - ($x1 + $x2) * 0.0025}]]um
+move n [format %.3f [expr {$yCC - ($y1 + $y2) * 0.0025}]]um
 
 # ---- supply rails on the guard rings
-m1h 0.21 0.1 47.45 0.15
-m1h [expr {$yP1 + 4.655}] 0.2 47.3 0.15
-m1h [expr {$yP2 - 4.655}] 0.2 47.3 0.15
-m1h [expr {$yP3 - 5.655}] 6.7 15.2 0.15
-m1h [expr {$yM - 1.63}] 16.7 28.8 0.15
-m1h [expr {$yC - 1.63}] 16.7 28.3 0.15
+set rC [ry MNTa]
+set rM [ry MNM1a]
+set rK [ry MNC1a]
+set rP1 [ry MPD1]
+set rP2 [ry MPBN]
+set rP3 [ry MPC1]
+m1h $rC 0.1 47.45 0.15
+m1h $rP1 0.2 47.3 0.15
+m1h $rP2 0.2 47.3 0.15
+m1h $rP3 6.7 15.2 0.15
+m1h $rM 16.7 28.8 0.15
+m1h $rK 16.7 28.3 0.15
 
-foreach name {MNBP MNTa MNTb MNTc MNTd MNTe MNB MNBT MNM1a MNM2a MNM2b MNM1b} { patch $name r [expr {$name in {MNM1a MNM2a MNM2b MNM1b} ? $yM - 1.63 : 0.21}] }
-foreach name $row1 { patch $name r [expr {$yP1 + 4.655}] }
-foreach name $row2 { patch $name [expr {$name eq "MPBN" ? "r" : "l"}] [expr {$yP2 - 4.655}] }
-patch DUMP r [expr {$yP2 - 4.655}]
-patch MPBT l [expr {$yP3 + 4.5 - 1.155}]
+foreach name {MNBP MNTa MNTb MNTc MNTd MNTe MNB MNBT} { patch $name r $rC }
+foreach k $cols { patch MNM$k r $rM }
+foreach name $row1 { patch $name r $rP1 }
+foreach name [lrange $row2 1 end] { patch $name l $rP2 }
+patch MPBN r $rP2
+patch DUMP r $rP2
+patch MPBT l [ry MPBT]
 
 # avdd: row 1 to row 2 at both ends, MPBT and the cascode row up to row 2
-foreach x {1.98 45.54} {
-  v1 $x [expr {$yP1 + 4.655}]
-  v1 $x [expr {$yP2 - 4.655}]
-  m2 $x [expr {$yP1 + 4.655}] [expr {$yP2 - 4.655}]
+foreach x [list [cx MPD1] [cx MPD2]] {
+  v1 $x $rP1
+  v1 $x $rP2
+  m2 $x $rP1 $rP2
 }
 set x [sdx MPBT l]
 set y [expr {[lindex [diff MPBT] 1] - 0.2}]
 v1s $x $y
-v1 $x [expr {$yP2 - 4.655}]
-m2 $x $y [expr {$yP2 - 4.655}]
-set x [lindex $D(MPBD) 3]
-v1 $x [expr {$yP3 - 5.655}]
-v1 $x [expr {$yP2 - 4.655}]
-m2 $x [expr {$yP3 - 5.655}] [expr {$yP2 - 4.655}]
+v1 $x $rP2
+m2 $x $y $rP2
+set x [cx MPBD]
+v1 $x $rP3
+v1 $x $rP2
+m2 $x $rP3 $rP2
 
-# avss: mirror rails down to band C through MNTa's source stripe, and the CC bottom plate
+# avss: mirror rails down to band C through MNTa's source stripe; the CC bottom plate
+# through a stack and the plate's own met4 strip at its right-hand edge
 set x [sdx MNTa r]
-foreach y [list 0.21 [expr {$yM - 1.63}] [expr {$yC - 1.63}]] { v1 $x $y }
-m2 $x 0.21 [expr {$yC - 1.63}]
-stack 47.2 0.21
-m4 47.2 0.21 8.2
+foreach y [list $rC $rM $rK] { v1 $x $y }
+m2 $x $rC $rK
+stack 47.2 $rC
+m4 47.2 $rC [expr {$yCC - 7.8}]
 
 # ---- ibp: gate lines of both unit rows, jumpers between them, MPD1 and MPD2 as diodes
 # DUMP keeps row 2's last unit alike for its neighbours; every terminal of it is on avdd.
@@ -298,8 +318,8 @@ gtap MN1a $tInp
 gtap MN1b $tInp
 gtap MN2a $tInn
 gtap MN2b $tInn
-m3 $tInp [lindex $D(MN1a) 3] [lindex $D(MN1b) 3]
-m3 $tInn [lindex $D(MN2a) 3] [lindex $D(MN2b) 3]
+m3 $tInp [cx MN1a] [cx MN1b]
+m3 $tInn [cx MN2a] [cx MN2b]
 
 # ---- ibn: gate line of the tail row, MNB as the diode
 m1h [gy MNB] [expr {[sdx MNBP l] + 0.2}] [expr {[sdx MNB r] - 0.2}]
@@ -311,29 +331,30 @@ set x [sdx MPBN l]
 stack $x [expr {[lindex [diff MPBN] 0] + 0.4}]
 m4 $x [expr {[lindex [diff MPBN] 0] + 0.4}] $tVbnc
 via via3 $x $tVbnc
-m3 $tVbnc $x [lindex $D(MNBD) 3]
+m3 $tVbnc $x [cx MNBD]
 gtap MNBD $tVbnc
 patch MNBD l [gy MNBD]
-rect metal1 [expr {[sdx MNBD l] - 0.115}] [expr {[gy MNBD] - 0.13}] [lindex $D(MNBD) 3] [expr {[gy MNBD] + 0.13}]
-m1h [gy MNBD] [lindex $D(MNBD) 3] 38.0
-rect metal1 37.7 [expr {[gy MNBT] - 0.1}] 38.0 [expr {[gy MNBD] + 0.115}]
+rect metal1 [expr {[sdx MNBD l] - 0.115}] [expr {[gy MNBD] - 0.13}] [cx MNBD] [expr {[gy MNBD] + 0.13}]
+set x [expr {[sdx MNBT l] + 0.8}]
+m1h [gy MNBD] [cx MNBD] $x
+rect metal1 [expr {$x - 0.3}] [expr {[gy MNBT] - 0.1}] $x [expr {[gy MNBD] + 0.115}]
 m1h 0.95 [expr {[sdx MNBD r] - 0.115}] [expr {[sdx MNBT l] + 0.115}] 0.15
-m1h [gy MNC1a] [expr {[lindex $D(MNC1a) 3] - 0.3}] [expr {[lindex $D(MNC1b) 3] + 0.3}]
-set x 25.65
+m1h [gy MNC1a] [expr {[cx MNC1a] - 0.3}] [expr {[cx MNC1b] + 0.3}]
+set x [expr {([cx MNC2b] + [cx MNC1b]) / 2.0}]
 v1 $x [gy MNC1a]
 m2 $x [gy MNC1a] $tVbnc
 via via2 $x $tVbnc
 
 # ---- vbpc: cascode gate line, MPBD as the diode over MPBT, MNBP's drain
-m1h [gy MPC1] [expr {[lindex $D(MPBT) 3] - 0.9}] [expr {[lindex $D(MPC2) 3] + 0.9}]
+m1h [gy MPC1] [expr {[cx MPBT] - 0.9}] [expr {[cx MPC2] + 0.9}]
 patch MPBD r [gy MPBD]
 m1h [expr {[lindex [diff MPBT] 0] + 0.45}] [expr {[sdx MPBT r] - 0.115}] [expr {[sdx MPBD l] + 0.115}] 0.15
 gtap MPBT $tVbpc
 tap MNBP l $tVbpc
-m3 $tVbpc [lindex $D(MPBT) 3] [sdx MNBP l]
+m3 $tVbpc [cx MPBT] [sdx MNBP l]
 
 # ---- mirror: s1, s2 between the rows, m and out above
-m1h [gy MNM1a] [expr {[lindex $D(MNM1a) 3] - 0.5}] [expr {[lindex $D(MNM1b) 3] + 0.5}]
+m1h [gy MNM1a] [expr {[cx MNM1a] - 0.5}] [expr {[cx MNM1b] + 0.5}]
 foreach k $cols {
   set x [sdx MNM$k l]
   set t [expr {[string index $k 0] == 1 ? $tS1 : $tS2}]
@@ -348,19 +369,20 @@ m3 $tS2 [sdx MNM2a l] [sdx MNM2b l]
 tap MPC1 r $tM
 tap MPC2 r $tOut
 m3 $tM [sdx MPC1 r] [sdx MNC1b r]
-set x 19.35
+set x [expr {([cx MNC1a] + [cx MNC2a]) / 2.0}]
 v1 $x [gy MNM1a]
 m2 $x [gy MNM1a] $tM
 via via2 $x $tM
-m3 $tOut [sdx MPC2 r] 27.9
-via via3 27.9 $tOut
-rect metal4 27.7 [expr {$tOut - 0.2}] 30.5 [expr {$tOut + 0.2}]
+set x [expr {[sdx MNC1b r] + 0.3}]
+m3 $tOut [sdx MPC2 r] $x
+via via3 $x $tOut
+rect metal4 [expr {$x - 0.2}] [expr {$tOut - 0.2}] [expr {$xCC - 8.0}] [expr {$tOut + 0.2}]
 
 # ---- ports
 pin avdd metal1 10.0 [expr {$yP1 + 4.655}] 1
 pin avss metal1 10.0 0.21 2
-pin inp metal3 [lindex $D(MN1a) 3] $tInp 3
-pin inn metal3 [lindex $D(MN2a) 3] $tInn 4
+pin inp metal3 [cx MN1a] $tInp 3
+pin inn metal3 [cx MN2a] $tInn 4
 pin out metal3 20.0 $tOut 5
 pin ibp metal1 24.0 [gy MPD1] 6
 pin ibn metal1 20.0 [gy MNB] 7
@@ -377,6 +399,7 @@ set groups {
   cascode_b {MNC2a MNC2b}
 }
 set units [open ota.units.txt w]
+puts $units "# group device x_um y_um"
 foreach {group names} $groups {
   set sx 0.0; set sy 0.0
   foreach name $names {

@@ -1,8 +1,8 @@
 # Alacount design notes
 
 Each design failure met on the way: what failed, its cause, its fix. Block-level detail is
-in doc/blocks/CELL.md; the lines here are the short record. All runs are on the schematic
-(no block is drawn yet).
+in doc/blocks/CELL.md; the lines here are the short record. Runs are on the schematic
+unless the section says otherwise.
 
 ## OTA (xschem/ota.sch)
 
@@ -71,3 +71,21 @@ in doc/blocks/CELL.md; the lines here are the short record. All runs are on the 
   0 and nothing stops vout drifting to its rail; the charge on Cint is then paid back out of
   the next window. Fix: the logic restarts the sequence after every window with no ones,
   re-centring the integrator (+0.2 counts); the project's row dark_start holds it.
+
+## Layout (layout/ota.tcl, layout/testbranch.tcl)
+
+- Magic's full rules flagged every via1 on a source/drain stripe, gate strap or rail.
+  Cause: a 0.26 um via1 is wider than the generator's 0.23 um met1 lines, and met1 must pass
+  a via1 by 0.03 um on both sides in one direction. Fix: a small met1 pad under each via1
+  and rails 0.3 um wide.
+- LVS counted one lvt PMOS too many in the OTA. Cause: the dummy unit at the end of the
+  second PMOS row had source and drain on avdd but its gate on ibp, and only a device
+  shorted on every terminal is dropped. Fix: its gate is tied to avdd and the ibp gate line
+  stops before it.
+- Met1 spacing errors at the avdd rail over the 1.68 um PMOS of the release logic. Cause:
+  their ring met1 sat 0.055 um under the rail, joined by a narrow stub only. Fix: the stub
+  covers the ring's whole width.
+- The OTA's gain on the extracted netlist is 0.45 dB below the schematic. Cause: the
+  mirror's 4 um devices are drawn as 2 um halves for the common centroid, and a 2 um device
+  falls in another model bin. The schematic with the same halves gives the extracted figure,
+  so nothing was changed; every row still holds.

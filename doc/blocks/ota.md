@@ -102,6 +102,55 @@ followed by a charge-balanced pattern: 5 uA in, with the DAC on every other peri
 
 After the pulse, the slow settling has a time constant of about 60 ns at tt.
 
+## Layout
+
+`layout/ota.tcl` draws the cell with the kit's Magic device generators, one generated cell
+for each device with its own guard ring, and paints the wiring by hand. Met1 carries the
+rails, the gate lines and short jumpers, met2 the vertical drop from each terminal, met3 the
+horizontal trunks, and met4 the vbnc run down the left edge and the tap onto CC's top plate.
+`make build/layout/ota.gds` writes the GDS and `ota.units.txt` (the drawn centre of every
+matched device) in build/layout, and prints one centroid line for each matched group.
+
+The cell is 47.6 x 48.1 um (2287 um2). From the top, it has two rows of the 8/2 lvt PMOS
+units on ibp, then the cascodes MPC1/MPC2 with the vbpc stack, the NMOS mirror and CC, and
+at the bottom the input pair beside the tail and bias row.
+
+| group | pattern | centroid x, y (um), both sides |
+|---|---|---|
+| input pair MN1/MN2 | ABBA in one row, each side drawn as two 10/0.5 halves | 5.150, 5.995 |
+| folding units MPF1a-j / MPF2a-j | ABBAABBAAB over BAABBAABBA | 23.760, 36.180 |
+| mirror MNM1/MNM2 | ABBA columns, each side as two 2/1 halves | 22.750, 16.985 |
+| mirror cascodes MNC1/MNC2 | the same columns, 2/0.5 halves | 22.500, 20.965 |
+
+MPD1, MPD2 and MPBN are units of the same PMOS mirror and stand at the row ends, so every
+folding unit has a unit on each side. A dummy unit with every terminal on avdd fills the
+last place of the second row. LVS merges the halves into the schematic's single devices.
+Note that the extracted netlist simulates each half at its drawn width, so the mirror and
+its cascodes run on the 1 to 3 um model bin instead of the 3 to 5 um one. This costs
+0.45 dB of gain, moves the lower swing edges by up to 18 mV and the judged edges by less
+than 6 mV. The schematic netlist with the same halves, run by hand, gives the extracted
+figures within 1 mV and 0.04 dB, so the shift comes from the bin and not from the wiring.
+CC's top plate is on out, as in the schematic (XCC out avss).
+
+`signoff run signoff/ota.toml` passes: DRC clean (the kit's KLayout deck and Magic's full
+rules), LVS matched, and the three rows met at every corner. The rows are judged on the
+C-only extracted netlist with `benches/blocks/ota_drive.sp`, the swing part of ota_op.sp at
+12 uA. The run takes about 90 s. The schematic column comes from `signoff sim
+signoff/ota.toml ota_drive --corner ss_cold --schematic`.
+
+| figure (ota_drive) | limit | ss_cold | tt | ff_hot | ss_cold, schematic |
+|---|---|---|---|---|---|
+| vout_hi_src12_v, upper 40 dB edge sourcing 12 uA | at least 1.2 V | 1.219 | 1.324 | 1.436 | 1.218 |
+| vout_lo_snk12_v, lower 40 dB edge sinking 12 uA | at most 0.55 V | 0.302 | 0.359 | 0.405 | 0.296 |
+| dc_gain_db, no load, vout at 0.9 V | at least 60 dB | 61.98 | 63.02 | 63.53 | 62.43 |
+| vout_lo_src12_v (printed, not judged) | | 0.215 | 0.256 | 0.293 | 0.204 |
+| vout_hi_snk12_v (printed, not judged) | | 1.263 | 1.376 | 1.496 | 1.263 |
+
+The sourcing edge at ss_cold clears its row by 19 mV, as it does on the schematic. The gain
+row's 60 dB sits 2.4 dB under the schematic's ss_cold figure.
+The picture `doc/plots/layout_ota.png` is made from the GDS by
+`$PYTHON_EXE meas/plot_layout.py build/layout/ota.gds doc/plots/layout_ota.png 640`.
+
 ## Not met, or not run
 
 - **Settling to well under 1 mV at the next clock edge: not met.** About 20 mV is left
@@ -134,8 +183,8 @@ After the pulse, the slow settling has a time constant of about 60 ns at tt.
   ss 1.62 V -40 C. The testbranch designer
   should check this, because the release switch needs lvt devices or a larger size there.
   The DAC is an ideal current pulse with 1 ns edges, and the bias currents are ideal.
-- **Not run:** mismatch (offset) runs, .noise, an extracted layout, and the ff
-  +20 uA swing edges. For the last, the 40 dB measure returned 1.399/1.403 V because the
+- **Not run:** mismatch (offset) runs, .noise, the AC and settling benches on the
+  extracted layout (only ota_drive runs on it), and the ff +20 uA swing edges. For the last, the 40 dB measure returned 1.399/1.403 V because the
   gain stays near 40 dB across the range, so only the gains are reported.
 
 ## Design failures

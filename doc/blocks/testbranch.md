@@ -63,6 +63,44 @@ Mismatch (dac_match.sp, 40 seeds, tt): test ratio error sigma 0.64%, 3 sigma 1.9
 Not run: release switch on-resistance, charge injection and leakage at ff_hot; a loop-gain
 (phase margin) run of the follower loop (only the start-up transient); the logic's timing.
 
+## Layout
+
+`layout/testbranch.tcl` draws the cell in the same way as the OTA: the kit's Magic device
+generators, one guard ring for each device, met1 rails and gate lines, met2 drops, met3
+trunks. `make build/layout/testbranch.gds` writes the GDS and `testbranch.units.txt` in
+build/layout, and prints the centroids.
+
+The cell is 56.8 x 28.4 um (1609 um2). The top band holds the 13/13 mirror, its cascodes
+and MCit. The lower band has a PMOS row above an NMOS row with their gate lines facing, so
+that a shared gate is one jumper. The bias legs and the follower MSF are on the left, and
+the steering pair, the two transmission gates and their logic are on the right.
+
+| group | pattern | centroid x, y (um), both sides |
+|---|---|---|
+| mirror MP1/MP2 | cross-quad of 6.5/13 halves (MP1a top left, MP2a top right, MP2b bottom left, MP1b bottom right) | 14.960, 18.840 |
+| cascodes MP1c/MP2c | ABBA of 10/0.5 halves | 34.840, 19.020 |
+
+LVS merges the halves. The 6.5 um mirror halves fall in the 5 to 7 um model bin instead of
+the 7 um and wider one, and this moves V(itest) by 6 mV and the test current by less than
+0.1 nA.
+
+`signoff run signoff/testbranch.toml` passes: DRC clean (KLayout deck and Magic), LVS
+matched, and the test-current row met at every corner on the C-only extracted netlist. The
+run takes about 7 s. The bench is `benches/blocks/testbranch_out.sp`: tm = 1, a 1.25 uA sink
+on itest for the DAC's test unit, 1.25 uA sunk from ibp_test, and sum, dump and vref held at
+0.9 V. The schematic figures come from `signoff sim signoff/testbranch.toml testbranch_out
+--corner CORNER --schematic`.
+
+| figure (testbranch_out) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| itest_out_ua, extracted | 1.20 to 1.30 uA | 1.25022 | 1.24984 | 1.25034 |
+| itest_out_ua, schematic | | 1.25021 | 1.24983 | 1.25034 |
+| itest_v, extracted (printed, not judged) | | 1.088 V | 0.843 V | 1.330 V |
+| dump_pa, leakage into dump (printed, not judged) | | 0.90 pA | 0.72 pA | 1.21 pA |
+
+The picture `doc/plots/layout_testbranch.png` is made by
+`$PYTHON_EXE meas/plot_layout.py build/layout/testbranch.gds doc/plots/layout_testbranch.png 760`.
+
 ## Design failures
 
 - A plain wide-swing PMOS diode (gate on the cascode drain) leaves itest near 0.3 V at
