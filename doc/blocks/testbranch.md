@@ -80,9 +80,9 @@ the steering pair, the two transmission gates and their logic are on the right.
 | mirror MP1/MP2 | cross-quad of 6.5/13 halves (MP1a top left, MP2a top right, MP2b bottom left, MP1b bottom right) | 14.960, 18.840 |
 | cascodes MP1c/MP2c | ABBA of 10/0.5 halves | 34.840, 19.020 |
 
-LVS merges the halves. The 6.5 um mirror halves fall in the 5 to 7 um model bin instead of
-the 7 um and wider one, and this moves V(itest) by 6 mV and the test current by less than
-0.1 nA.
+LVS merges the halves. The extracted netlist simulates each half at its own width, and a
+6.5 um half falls in the 5 to 7 um model bin instead of the 7 um and wider one. On it
+V(itest) reads 6 mV above the schematic, and the test current moves by less than 0.1 nA.
 
 `signoff run signoff/testbranch.toml` passes: DRC clean (KLayout deck and Magic), LVS
 matched, and the test-current row met at every corner on the C-only extracted netlist. The
