@@ -29,6 +29,7 @@ help:
 	@echo "make trim       trim sweep, codes 0..15, each corner (review R2): doc/runs/trim.txt"
 	@echo "make overrange  12 uA for two windows, then 9 uA, tt (review R1): doc/runs/overrange.txt"
 	@echo "make spare      test leg's spare, bias currents, each corner (R5, R7): doc/runs/spare.txt"
+	@echo "make gradient   Vth and sheet-resistance gradients over the drawn positions, tt: doc/runs/gradient.txt"
 
 # ---- netlists: one xschem run a cell --------------------------------------------------
 # HOME/.xschem must exist and undo stays in memory, so that parallel runs do not exit 1
@@ -105,6 +106,10 @@ overrange: build
 	@mkdir -p $(RUNS)
 	{ echo "# make overrange: benches/overrange.sp through signoff sim, tt, schematic, $$(date -u +%F)"; \
 	  signoff sim $(SWEEPS) overrange --corner tt | sed -n 1p; } | tee $(RUNS)/overrange.txt
+
+# linear gradients over the drawn positions (dac, and testbranch once drawn), tt
+gradient: build layout
+	$(PY) meas/gradient.py $(RUNS)/gradient.txt
 
 # the datasheet's conversion plot, from the last `make signoff` (doc/plots/conversion.png)
 plots:
