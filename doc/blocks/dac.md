@@ -176,5 +176,47 @@ A one-off run of dac_tran.sp with the extracted netlist in place of the schemati
 0.32 fC per on-event at tt (1.25 fC on the schematic).
 
 Not run on the layout: the 40 mismatch draws (the channel's configuration still simulates
-the DAC's schematic), the gradient run over the drawn positions, the trim sweep and the
-per-pulse charge at ss_cold and ff_hot.
+the DAC's schematic), the trim sweep and the per-pulse charge at ss_cold and ff_hot.
+
+## Gradient
+
+The kit's mismatch model has no position term, so the 40-draw rows cannot tell a
+common-centroid array from a careless one. `make gradient` puts a linear gradient over the
+drawn positions by hand. `meas/gradient.py` reads every unit's centre from
+build/layout/dac.units.txt and writes copies of the dac, bias and testbranch netlists in
+which each listed mirror and fine finger has a threshold shift dVth = gx x + gy y (a source in
+its gate lead, raising |Vth|) and each listed resistor has its L scaled by 1 + rx x + ry y.
+Positions are taken from the centre of the array's bounding box. `benches/gradient.sp`, the
+match bench's circuit at code 8 with q = 1 and tm = 1, runs on these copies through
+`signoff sim` at tt. So the figures come from the schematic netlists with the drawn
+positions, not from the mismatch model and not from the extracted layout.
+
+For comparison the same gradients are put on a naive arrangement whose positions the script
+makes up: all master units in one row at one end, then the outputs, the fine cell and the
+test unit, with the fine fingers in a row below (iout first, dump last). Errors against the
+run with no gradient (full scale 99.9995%, test ratio +0.0185%):
+
+| gradient | full scale, drawn | full scale, naive | test ratio, drawn | test ratio, naive |
+|---|---|---|---|---|
+| Vth 1 mV per 100 um along x | +0.0030% | -0.1567% | -0.0275% | -0.5035% |
+| Vth, along y | +0.0001% | 0.0000% | -0.0001% | 0.0000% |
+| Vth, diagonal | +0.0022% | -0.1106% | -0.0195% | -0.3562% |
+| sheet resistance 1% per 100 um along x | +0.0073% | -0.9594% | -0.0675% | -0.6431% |
+| sheet resistance, along y | 0.0000% | 0.0000% | -0.0001% | 0.0000% |
+| sheet resistance, diagonal | +0.0053% | -0.6787% | -0.0478% | -0.4558% |
+
+The drawn pattern is symmetric in y, so a gradient along y moves nothing (nor in the naive
+row, which is one row). Along x, what is left comes from the two offsets in the centroid table
+above: the output group 1.23 um left of the master moves full scale by less than 0.01%, and
+the test unit half a pitch to the right moves the test ratio by 0.03% (threshold) and 0.07%
+(sheet resistance). Both are small against the matching budgets (0.3% full-scale sigma,
+0.7% test-ratio sigma). The naive row leaves up to 0.96% of full scale and 0.64% of test
+ratio for the same gradients. Its full-scale error under a threshold gradient is the smaller
+one only because its iout fingers sit at the low-threshold end and make up part of the output
+units' loss: a one-off run with the fingers left unshifted gave -0.39%.
+
+The test branch has no layout in this run, so its PMOS mirror (MP1, MP2) carries no gradient,
+and the record says so. Once the test branch's layout writes
+build/layout/testbranch.units.txt, `make gradient` takes it. The bias block's legs have no
+drawn positions and are copied unchanged. The record, with the centroid of every group, is
+doc/runs/gradient.txt.
