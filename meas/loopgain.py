@@ -1,4 +1,4 @@
-"""Loop gain and phase margin by Tian's method (the stab bench's post script).
+"""Loop gain and phase margin by Tian's method (the post script of the stab and tbstab benches).
 
 The bench breaks each loop at one point with a probe: a series voltage source vprobe from
 the driving side x to the loaded side y (v(y) - v(x) = vprobe) and a shunt current source
@@ -13,11 +13,13 @@ and the loop gain, with both directions of loading at the break, is
 T is the return ratio: a stable negative-feedback loop has T real and positive at low
 frequency, and the phase margin is 180 deg + arg T where |T| falls through 1.
 
-Usage: python3 meas/loopgain.py [DIR]   (default $SIGNOFF_DIR)
+Usage: python3 meas/loopgain.py [--modes NAME,...] [DIR]   (default $SIGNOFF_DIR)
 Reads DIR/stab_v.txt and DIR/stab_i.txt, ngspice wrdata files of the two runs, each with
-the columns  f re(v(x)) im(v(x))  f re(i(vprobe)) im(i(vprobe))  for each mode in MODES order. Prints
-pm_deg and ugf_mhz for each mode, in that order; exits 1 when a loop has no unity-gain
-crossing or too little gain, 2 when a file is missing or unreadable.
+the columns  f re(v(x)) im(v(x))  f re(i(vprobe)) im(i(vprobe))  for each mode in order
+(MODES unless --modes names the bench's own). Prints pm_deg, ugf_NAME_mhz and
+dcgain_NAME_db for each mode, in that order; a bench with a single mode gets ugf_mhz and
+dcgain_db. Exits 1 when a loop has no unity-gain crossing or too little gain, 2 when a file
+is missing or unreadable or the arguments are wrong.
 """
 from __future__ import annotations
 
@@ -90,9 +92,29 @@ def margin(f: np.ndarray, t: np.ndarray) -> tuple[float, float]:
     return float(worst_pm), float(worst_f)
 
 
+def parse_args(argv: list[str]) -> tuple[tuple[str, ...], str]:
+    args = list(argv[1:])
+    modes = MODES
+    if args and args[0] == "--modes":
+        if len(args) < 2:
+            raise LoopDataError("--modes needs a comma-separated list of names")
+        modes = tuple(args[1].split(","))
+        if not all(m.isidentifier() for m in modes) or len(set(modes)) != len(modes):
+            raise LoopDataError(f"bad mode names {args[1]!r}")
+        del args[:2]
+    if len(args) > 1:
+        raise LoopDataError(f"unexpected arguments {args[1:]}")
+    d = args[0] if args else os.environ.get("SIGNOFF_DIR", ".")
+    return modes, d
+
+
 def main(argv: list[str]) -> int:
-    d = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    nmodes = len(MODES)
+    try:
+        modes, d = parse_args(argv)
+    except LoopDataError as e:
+        print(f"loopgain: {e}", file=sys.stderr)
+        return 2
+    nmodes = len(modes)
     try:
         f1, vx1, ip1 = read_runs(os.path.join(d, "stab_v.txt"), nmodes)
         f2, vx2, ip2 = read_runs(os.path.join(d, "stab_i.txt"), nmodes)
@@ -102,7 +124,7 @@ def main(argv: list[str]) -> int:
         print(f"loopgain: {e}", file=sys.stderr)
         return 2
     status = 0
-    for m, name in enumerate(MODES):
+    for m, name in enumerate(modes):
         t = tian(vx1[m], ip1[m], vx2[m], ip2[m])
         try:
             pm, fu = margin(f1, t)
@@ -110,9 +132,10 @@ def main(argv: list[str]) -> int:
             print(f"loopgain: {name} mode: {e}", file=sys.stderr)
             status = 1
             continue
+        tag = f"_{name}" if nmodes > 1 else ""
         print(f"pm_deg = {pm:.2f}")
-        print(f"ugf_{name}_mhz = {fu / 1e6:.4f}")
-        print(f"dcgain_{name}_db = {20 * np.log10(abs(t[0])):.2f}")
+        print(f"ugf{tag}_mhz = {fu / 1e6:.4f}")
+        print(f"dcgain{tag}_db = {20 * np.log10(abs(t[0])):.2f}")
     return status
 
 

@@ -88,3 +88,67 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "stab_v.txt").write_text("1 2 3\nfoo bar\n")
     (tmp_path / "stab_i.txt").write_text("1 2 3\n")
     assert lg.main(["loopgain", str(tmp_path)]) == 2
+
+
+# ---- a bench with its own single mode (--modes) -------------------------------------------
+
+def figures(out):
+    return {k.strip(): float(v) for k, v in (l.split("=") for l in out.splitlines())}
+
+
+def write_runs(d, f, t):
+    """wrdata files whose probe data give the return ratio t: with A = B = C = 0, Tian's
+    formula reduces to D / (1 - D), so D = t / (1 + t) (written as -D, as ngspice would)."""
+    dd = t / (1 + t)
+    zero = np.zeros_like(f)
+    v = np.column_stack([f, zero, zero, f, zero, zero])
+    i = np.column_stack([f, zero, zero, f, -dd.real, -dd.imag])
+    np.savetxt(d / "stab_v.txt", v)
+    np.savetxt(d / "stab_i.txt", i)
+
+
+def test_single_mode_known_loop(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the loop-gain method cannot be tested")
+    subprocess.run(["ngspice", "-b", os.path.join(HERE, "cases", "loop_single.sp")],
+                   cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    assert lg.main(["loopgain", "--modes", "follower", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert set(got) == {"pm_deg", "ugf_mhz", "dcgain_db"}
+    f = np.logspace(3, 9, 200001)
+    ref = exact_t(f, 50e3, 10e-12)
+    k = np.argmin(np.abs(np.abs(ref) - 1))
+    assert got["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(ref[k])), abs=0.5)
+    assert got["ugf_mhz"] == pytest.approx(f[k] / 1e6, rel=0.01)
+    assert got["dcgain_db"] == pytest.approx(20 * np.log10(abs(exact_t(1e3, 50e3, 10e-12))), abs=0.1)
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_single_mode_worst_crossing_in_either_order(tmp_path, capsys, first_worse):
+    f, t = two_crossings(first_worse)
+    write_runs(tmp_path, f, t)
+    assert lg.main(["loopgain", "--modes", "follower", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["pm_deg"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_named_modes_keep_their_order(known_runs, capsys):
+    assert lg.main(["loopgain", "--modes", "a,b,c", str(known_runs)]) == 0
+    names = [l.split("=")[0].strip() for l in capsys.readouterr().out.splitlines()]
+    assert [n for n in names if n.startswith("ugf")] == ["ugf_a_mhz", "ugf_b_mhz", "ugf_c_mhz"]
+
+
+def test_single_mode_on_three_mode_files_fails(known_runs):
+    assert lg.main(["loopgain", "--modes", "follower", str(known_runs)]) == 2
+
+
+def test_single_mode_garbled_file_fails(tmp_path):
+    f, t = two_crossings(True)
+    write_runs(tmp_path, f, t)
+    (tmp_path / "stab_i.txt").write_text("1e3 0 0 1e3 0.5\n2e3 0 0 2e3 nan\n")
+    assert lg.main(["loopgain", "--modes", "follower", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("args", [["--modes"], ["--modes", "a,a"], ["--modes", "a b"],
+                                  ["--modes", "a", "x", "y"]])
+def test_bad_mode_arguments_fail(tmp_path, args):
+    assert lg.main(["loopgain", *args]) == 2
