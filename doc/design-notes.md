@@ -56,6 +56,10 @@ section says it is about a layout.
   into a plain NMOS sink that works at 0.15 V.
 - Test steering with an nfet_01v8_lvt pair passed 0.19 of 1.25 uA at ss_cold. Cause: 0.72 V
   of Vgs with body effect. Fix: a pfet_01v8_lvt pair.
+- The test branch's follower loop has 13.5 (ss_cold) to 29.1 deg of phase margin against
+  60 (benches/tbstab.sp). Cause: the MOS cap on itest works in depletion (0.39 to 0.55 pF
+  instead of 1.8), so the crossover (1.6 to 2.5 MHz) lies above the mirror-gate pole near
+  1.7 MHz. Fix: not chosen yet; the row test_loop_stability is pending.
 
 ## DAC layout (layout/dac.tcl)
 

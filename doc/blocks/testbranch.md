@@ -30,8 +30,10 @@ switch of the sensor pin and its own logic (tmb, nor, inverters).
   ibp_test (one unit leg in the bias block) sinks from an lvt PMOS diode MPb (2/2, node
   0.78 V at ss_cold), MPbo (1/2) mirrors half into an NMOS diode MNd (2/4), and MNk (2/4)
   sinks 0.625 uA from vgp. All copies of iref, no self-biased loop.
-- Loop compensation: MOS cap pfet 15/15 (about 1.8 pF) from itest to avdd: the follower
-  loop (itest -> vgp -> MP1 -> itest) has two slow nodes; this makes itest dominant.
+- Loop compensation: MOS cap pfet 15/15 from itest to avdd, meant to make itest the
+  dominant one of the follower loop's two slow nodes (itest -> vgp -> MP1 -> itest). It works
+  in depletion and gives 0.4 to 0.55 pF, not the 1.8 pF of full inversion, which is too
+  little (see Follower loop stability).
 - Steering: pfet_01v8_lvt 2/0.35 to sum (gate tmb) and to dump (gate tm). An nfet_01v8_lvt
   pair at 0.9 V was off at ss_cold (see failures).
 - Release: TG nfet_01v8_lvt 2/0.15 + pfet_01v8_lvt 2/0.35 from iin to sum (on when rel =
@@ -60,8 +62,43 @@ benches/blocks/testbranch_start.sp (avdd and iref ramp from 0 in 1 us, tm = 1):
 
 Mismatch (dac_match.sp, 40 seeds, tt): test ratio error sigma 0.64%, 3 sigma 1.92% (limit 3%).
 
-Not run: release switch on-resistance, charge injection and leakage at ff_hot; a loop-gain
-(phase margin) run of the follower loop (only the start-up transient); the logic's timing.
+Not run: release switch on-resistance, charge injection and leakage at ff_hot; the logic's
+timing.
+
+## Follower loop stability
+
+benches/tbstab.sp breaks the follower loop with Tian's probe and meas/loopgain.py reads the
+return ratio from its two AC runs. The dac, bias and OTA cells are transistors, tm = 1 and
+q = 0. The loop closes inside this cell (the dac only sinks current from itest), so the
+itest port cannot break it: the deck carries a copy of the cell with the follower's gate lead
+brought out, and the probe sits between itest and MSF's gate. tests/test_tbstab.py checks
+that the copy matches the netlist but for that lead. The project's row
+test_loop_stability asks 60 deg, as the integrator's loop does, and every corner misses it
+(schematic, `signoff sim signoff/alacount.toml tbstab --corner C` for tt, ss_cold and
+ff_hot, `signoff sim benches/blocks.toml tbstab --corner C` for the crossings):
+
+| corner | phase margin | crossover | gain at 1 kHz |
+|---|---|---|---|
+| tt | 19.9 deg | 2.11 MHz | 69.5 dB |
+| ss_cold | 13.5 deg | 2.53 MHz | 70.5 dB |
+| ff_hot | 25.7 deg | 1.80 MHz | 67.8 dB |
+| ff_hot_lowv | 29.1 deg | 1.63 MHz | 66.8 dB |
+| ss_hot_highv | 23.1 deg | 1.80 MHz | 68.1 dB |
+| ss_cold_rclow | 13.5 deg | 2.53 MHz | 70.3 dB |
+| ff_hot_rchigh | 25.7 deg | 1.80 MHz | 67.9 dB |
+
+The loop is stable but poorly damped. The start-up transient above only shows that it
+settles. The cause is two poles too close together. vgp carries the gates of MP1 and MP2
+(0.84 to 0.94 pF each) on the follower's output resistance of about 50 kohm, a pole near
+1.7 MHz at every corner. itest was meant to be the dominant node, but MCit sees 0.66 to
+0.78 V of Vsg against a threshold of 0.96 to 1.17 V for the long pfet_01v8, so it stays in
+depletion at 0.39 pF (ss_cold) to 0.55 pF (ff_hot). With about 0.5 pF on itest and about
+10 uS of loop transconductance (MP1's gm through the follower) the crossover lands above
+the vgp pole. MP1's own channel charge (L = 13 um) adds about 10 deg more lag at 1 MHz.
+ss_cold is worst because it has the smallest MCit and the largest transconductance. The
+capacitances, thresholds and gm are from an operating-point print of the same deck at each
+corner (`signoff sim --schematic`, not kept as a bench). The row stays on the pending list
+until the cell is changed.
 
 ## Design failures
 
