@@ -30,6 +30,8 @@ help:
 	@echo "make overrange  12 uA for two windows, then 9 uA, tt (review R1): doc/runs/overrange.txt"
 	@echo "make spare      test leg's spare, bias currents, each corner (R5, R7): doc/runs/spare.txt"
 	@echo "make gradient   Vth and sheet-resistance gradients over the drawn positions, tt: doc/runs/gradient.txt"
+	@echo "make block BENCH=ota_ac CORNER=ss_cold   one block bench of benches/blocks.toml at one corner"
+	@echo "make crossings  block benches and the channel at the crossing corners: doc/runs/crossings.txt"
 
 # ---- netlists: one xschem run a cell --------------------------------------------------
 # HOME/.xschem must exist and undo stays in memory, so that parallel runs do not exit 1
@@ -68,7 +70,7 @@ $(BUILD)/logic/alacount_logic.vvp: rtl/alacount_logic.sv
 
 logic: $(BUILD)/logic/alacount_logic.vvp
 
-build: netlists logic
+build: netlists logic layout
 
 # ---- tests and sign-off -----------------------------------------------------------------
 test: build
@@ -106,6 +108,24 @@ overrange: build
 	@mkdir -p $(RUNS)
 	{ echo "# make overrange: benches/overrange.sp through signoff sim, tt, schematic, $$(date -u +%F)"; \
 	  signoff sim $(SWEEPS) overrange --corner tt | sed -n 1p; } | tee $(RUNS)/overrange.txt
+
+# one block bench at one corner of benches/corners.toml (schematic)
+BLOCKS := benches/blocks.toml
+BENCH ?= ota_op
+CORNER ?= tt
+block: build
+	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+
+# the crossings of the specification's ranges: each block's shortest bench at ss_cold and each
+# crossing, then the channel (drawn blocks extracted) at each crossing
+CROSSINGS := ff_hot_lowv,ss_hot_highv,ss_cold_rclow,ff_hot_rchigh
+crossings: build
+	@mkdir -p $(RUNS)
+	{ echo "# make crossings: benches/blocks.toml (schematic) and benches/crossings.toml (ota, dac, testbranch extracted) through signoff sim, $$(date -u +%F)"; \
+	  signoff sim $(BLOCKS) ota_op cmp_range dac_dc testbranch_start --corner ss_cold,$(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
+	  signoff sim benches/crossings.toml conv --corner $(CROSSINGS) --at iin=0.5u,9u -j 4 | grep -v '^Not a sign-off'; \
+	  signoff sim benches/crossings.toml test leak tbstab --corner $(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
+	} | tee $(RUNS)/crossings.txt
 
 # linear gradients over the drawn positions (dac, and testbranch once drawn), tt
 gradient: build layout

@@ -8,11 +8,12 @@
 * loop there with its probe and close the DC loop around the integrator; the product is
 * alacount_analog, which joins vo and vout as one net and keeps sum inside.
 *
-* Wire loads are estimates for the planned floorplan (drawn core within 200 x 200 um, Cint
-* beside it): about 0.1 fF a um of minimum-width metal 1 or 2 over field and poly, taken
-* at each net's planned length, plus 2 fF for each via stack. They are plain capacitors to
-* avss (a parasitic, not a designed part; the kit's capacitor models are for drawn ones).
-* They go when the blocks are drawn and extracted.
+* Wire loads are estimates for the wires between blocks in the planned floorplan (drawn core
+* within 200 x 200 um, Cint beside it): about 0.1 fF a um of minimum-width metal 1 or 2 over
+* field and poly, taken at each net's planned length between blocks, plus 2 fF for each via
+* stack. They are plain capacitors to avss (a parasitic, not a designed part). The wiring
+* inside the drawn blocks (ota, dac, testbranch) comes from their extracted layout; no layout
+* joins the blocks yet, so the wires between them stay estimates.
 
 .subckt alacount_core avdd avss vref iref clk iin rst hold tm trim3 trim2 trim1 trim0 q vo vout sum
 * integrator OTA: inp = vref, inn = sum, out = vo (vout in the product)
@@ -60,7 +61,6 @@ xmcp clr clrb avdd avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=
 * Estimated wire loads (length in um at 0.1 fF/um, plus via stacks)
 cw_sum   sum      avss 20f   $ sum: OTA, Cint, DAC, test branch, T-switch; 150 um + 3 vias
 cw_vout  vout     avss 22f   $ vout: OTA, Cint, comparator, T-switch; 160 um + 3 vias
-cw_vo    vo       avss 2f    $ the OTA's output pin itself, one via stack
 cw_vref  vref     avss 40f   $ vref: pin, OTA, comparator, test branch, dump wires; 330 um + 4 vias
 cw_clk   clk      avss 22f   $ clk: pin to the comparator; 200 um + 1 via
 cw_q     q        avss 14f   $ q: latch to DAC drivers and to the logic's pin; 120 um + 1 via

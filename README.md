@@ -39,7 +39,7 @@ at every corner, and no block is drawn yet.
 | logic | rtl/alacount_logic.sv | reset sequence, 16 settling clocks, 256-clock windows, count, valid, pass (30 to 34 in test mode), ovr |
 
 Block detail, with each block's own bench figures: doc/blocks/. The datasheet:
-doc/datasheet.md. The review table: doc/review.md. Design failures: doc/design-notes.md.
+doc/datasheet.md. The design review table: doc/design_review.rst. Design failures: doc/design-notes.md.
 
 ## Results
 
