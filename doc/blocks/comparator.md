@@ -217,4 +217,4 @@ Reading of these figures:
   the band.
 - Leakage at ff 85 C is 0.46 to 0.62 uA with the clock stopped, mostly from the lvt pair
   and the buffers. This is within the 15 uA budget but not zero.
-- The failures above belong in doc/design-notes.md (not written by this helper).
+- The failures above are recorded in doc/design-notes.md.

@@ -160,16 +160,15 @@ The picture `doc/plots/layout_ota.png` is made from the GDS by
   constant of about 20 ns: roughly 3x the gm, or about 60 uA per input device in weak
   inversion, which is more than the 60 uA budget for the whole OTA. No charge is lost
   (the drift over a balanced cycle is 0), so to first order this acts as an extra pole of
-  about 2.7 MHz inside the first-order modulator, not as a count error. The lead should
-  judge it in the channel: the charge still in transit at the window edges is at most
+  about 2.7 MHz inside the first-order modulator, not as a count error. The channel
+  bench judges it: the charge still in transit at the window edges is at most
   about 0.45 pC, about 0.45 count.
-- **Output current of 20 uA each way.** At ss the OTA sources 20 uA with the 40 dB swing
-  edge at 1.02 V, below the required 1.2 V, and the gain at 0.9 V falls to 43 dB. With
-  tail I_t and folding current I_f, the cell can deliver 20 uA only while
-  I_f > (I_t + 20 uA)/2. Here that holds by only 1 to 2 uA, because the 60 uA budget
-  (2 x I_f + 10 uA of bias legs) caps I_f at about 25 uA. At 10 uA each way, the largest
-  Cint current in normal operation, the swing is 0.21 to 1.27 V at ss with 59 to 62 dB
-  at 0.9 V.
+- **Output current.** The largest Cint current the channel meets is 12 uA (1.2 IFS over
+  range with the DAC on dump). The extracted OTA holds its 40 dB swing edges inside 0.55 to
+  1.2 V at 12 uA each way at every corner, with 19 mV to spare at ss_cold while sourcing
+  (rows of signoff/ota.toml). At 20 uA the sourcing edge falls to 1.02 V at ss, because the
+  folding current of about 25 uA leaves only 1 to 2 uA over (I_t + 20 uA)/2; no case of the
+  channel asks for that current.
 - **Supply current.** The OTA draws 59.9 uA at ff, just under the 60 uA limit, and has
   no 20% margin.
 - **GBW.** The GBW is 8.6 to 10.7 MHz with the 3.43 pF load, at the low end of the
@@ -179,8 +178,8 @@ The picture `doc/plots/layout_ota.png` is made from the GDS by
 - **Loads in the benches.** The switches are transmission gates of lvt devices (8/0.35
   and 16/0.35) standing in for the testbranch cell's. The same gate built from
   nfet_01v8 8/0.15 and pfet_01v8 16/0.15 reads 0.81 kohm at 0.9 V at tt, but 100 kohm at
-  ss 1.62 V -40 C. The testbranch designer
-  should check this, because the release switch needs lvt devices or a larger size there.
+  ss 1.62 V -40 C. The release
+  switch in the testbranch cell therefore uses lvt devices.
   The DAC is an ideal current pulse with 1 ns edges, and the bias currents are ideal.
 - **Not run:** mismatch (offset) runs, .noise, the AC and settling benches on the
   extracted layout (only ota_drive runs on it), and the ff +20 uA swing edges. For the last, the 40 dB measure returned 1.399/1.403 V because the
