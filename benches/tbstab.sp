@@ -7,7 +7,7 @@ Alacount tbstab: phase margin of the test branch's follower loop with its real l
 * testbranch cell. The dac only sinks the test current from itest, so a probe at the itest
 * port would sit outside the loop and measure no loop gain. We break it in the follower's
 * gate lead instead, on a copy of the cell: side y is MSF's gate alone, side x is itest with
-* every load it has (MP1c's drain, MCit, the dac's cascode). MP1c's gate-drain overlap (well
+* every load it has (MP1c's drain, Cit, the dac's cascode). MP1c's gate-drain overlap (well
 * under 1 fF) still couples vgp into itest past the break.
 * The copy differs from the testbranch netlist only in that lead (tests/test_tbstab.py
 * checks it), and it stays the schematic once the cell is drawn.
@@ -33,8 +33,7 @@ XMP2c tbo vgp y2 avdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad='int((nf+1)/2) 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSF avdd sfg vgp avss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCit avdd itest avdd avdd sky130_fd_pr__pfet_01v8 L=15 W=15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCit itest avdd sky130_fd_pr__cap_mim_m3_1 W=28 L=30 MF=2 m=2
 XMSs sum tmb tbo avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSd dump tm tbo avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

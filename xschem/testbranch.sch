@@ -13,7 +13,7 @@ N 140 -500 1040 -500 {lab=avdd}
 N 200 -330 200 -500 {lab=avdd}
 N 360 -330 360 -500 {lab=avdd}
 N 600 -330 600 -500 {lab=avdd}
-N 700 -430 700 -500 {lab=avdd}
+N 700 -460 700 -500 {lab=avdd}
 N 820 -430 820 -500 {lab=avdd}
 N 1040 -330 1040 -500 {lab=avdd}
 N 240 -300 320 -300 {lab=ibp_test}
@@ -34,7 +34,7 @@ N 820 -300 1000 -300 {lab=vgp}
 N 640 -180 820 -180 {lab=vgp}
 N 820 -180 1000 -180 {lab=vgp}
 N 820 -370 820 30 {lab=vgp}
-N 720 -400 780 -400 {lab=itest}
+N 700 -400 780 -400 {lab=itest}
 N 600 -150 600 -100 {lab=itest}
 N 1040 -150 1040 -100 {lab=tbo}
 N 1040 -100 1440 -100 {lab=tbo}
@@ -83,7 +83,6 @@ C {ipin.sym} 100 390 0 0 {name=p9 lab=tm}
 C {ipin.sym} 360 370 0 0 {name=p10 lab=rst}
 C {lab_pin.sym} 780 200 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} 360 130 0 0 {name=l2 lab=avss}
-C {lab_pin.sym} 700 -370 0 1 {name=l3 lab=avdd}
 C {lab_wire.sym} 750 -400 0 0 {name=l4 lab=itest}
 C {lab_pin.sym} 1200 -40 0 0 {name=l5 lab=tmb}
 C {lab_pin.sym} 1480 -40 0 1 {name=l6 lab=tm}
@@ -148,11 +147,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 720 -400 0 1 {name=MCit L=15 W=15 nf=1 mult=1 body=avdd
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -430 2 0 {name=Cit model=cap_mim_m3_1 W=28 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1220 -40 0 0 {name=MSs L=0.35 W=2 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -233,8 +228,11 @@ T {MP1, MP2: mirror 13/13 (169 um2), 0.4% sigma a device
 MP1c, MP2c: cascodes 20/0.5 with gates on vgp. Wide and short,
 their Vsg sits 0.2 to 0.3 V below MP1's, and the difference is MP1's Vsd.} 1160 -360 0 0 0.2 0.2 {}
 T {MSF: lvt follower 8/1, itest = vgp + 0.45 to 0.57 V.
-MCit: MOS cap 15/15, about 1.8 pF, the dominant pole
-of the follower loop.} 1160 -480 0 0 0.2 0.2 {}
+Cit: MIM 2 x 28/30, 3.4 pF (3.0 at cap low), the follower loop's
+dominant pole, well under vgp's (1.8 pF on 50 kohm, 1.7 MHz):
+67 deg or more at every corner. A MOS cap here stays depleted
+(Vsg 0.7 V) and gave 0.4 to 0.55 pF. Top plate on itest, bottom on
+avdd, so itest follows a supply step with the mirror's Vsg held.} 1160 -480 0 0 0.2 0.2 {}
 T {MSs (to sum, tm = 1), MSd (to dump, tm = 0): lvt PMOS 2/0.35 with
 Vsg = tbo (1 V and up). An NMOS pair at 0.9 V is off at ss_cold.} 1560 -70 0 0 0.2 0.2 {}
 T {Inverters 0.84 / 0.42, static gates.
