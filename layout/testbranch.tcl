@@ -134,7 +134,7 @@ set N  sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 
 # ---- floor plan
-# band T: the 13/13 mirror as a cross-quad, its cascodes, the MOS cap MCit
+# band T: the 13/13 mirror as a cross-quad and its cascodes; Cit over its upper half
 # band B: PMOS row over NMOS row with their gate lines facing; bias legs and follower on
 # the left, steering pair, release switch and its logic on the right
 set yQb 14.67
@@ -171,8 +171,17 @@ foreach name {MP1ca MP2ca MP2cb MP1cb} {
   incr i
 }
 
-# ---- MOS cap on itest
-dev MCit $P 15 15 48.24 $yCas bot top
+# ---- Cit, two 28 x 30 MIMs on itest. Their met3 plates abut into one avdd plate, and
+# their capm keeps 1.34 um from the y1 and y2 trunks below.
+set yCit 36.0
+foreach {name x} {Cita 14.93 Citb 44.79} {
+  box ${x}um ${yCit}um ${x}um ${yCit}um
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 28 l 30
+  select cell $name
+  lassign [box values] x1 y1 x2 y2
+  move e [format %.3f [expr {$x - ($x1 + $x2) * 0.0025}]]um
+  move n [format %.3f [expr {$yCit - ($y1 + $y2) * 0.0025}]]um
+}
 
 # ---- band B left: ibp_test diode and its half copy, vk sink pair, lvt follower
 dev MPb $PL 2 2 1.98 [expr {$pBot + 1.92}] bot top
@@ -199,14 +208,12 @@ rect nwell [expr {[lindex $cols 0] - 1.155}] $pBot [expr {[lindex $cols 7] + 1.1
 set yTop 26.96
 set yQrail [ry MP2b]
 set yBP [ry MPb]
-m1h $yTop 0.2 56.5 0.15
+m1h $yTop 0.2 40.0 0.15
 m1h $yQrail 0.2 48.3 0.15
 m1h $yBP 0.2 7.7 0.15
 m1h $yBP 29.9 48.3 0.15
 foreach name {MP1a MP2a} { patch $name r $yTop }
 foreach name {MP2b MP1b} { patch $name l $yQrail }
-patch MCit l [ry MCit]
-patch MCit r [ry MCit]
 foreach name {MP1ca MP2ca MP2cb MP1cb} { m1v [cx $name] [ry $name] $yTop }
 foreach {x y1 y2} [list [cx MP1b] $yQrail $yTop [cx MPb] $yBP $yQrail [expr {[sdx MRp r] + 0.5}] $yBP $yQrail] {
   v1 $x $y1
@@ -218,6 +225,11 @@ patch MPbo r [ry MPbo]
 m1v [cx MPbo] [ry MPbo] $yBP
 foreach name {MI1p MNRp1 MI2p} { patch $name l [ry $name] }
 foreach name {MI1p MNRp1 MNRp2 MI2p} { m1v [cx $name] [ry $name] $yBP 0.765 }
+
+# Cit's plate, outside both capm, over the rail
+v1 29.0 $yTop
+rect metal2 28.8 [expr {$yTop - 0.2}] 29.2 [expr {$yTop + 0.2}]
+via via2 29.0 $yTop
 
 # MSF's drain is on avdd too
 set x [sdx MSF r]
@@ -255,12 +267,14 @@ tap MNk l $tVgp
 tap MSF l $tVgp
 m3 $tVgp [sdx MNk l] $x
 
-# ---- itest: cascode drains of side 1, MSF's gate, MCit's gate
+# ---- itest: cascode drains of side 1, MSF's gate, Cit's top plates in met4
 foreach name {MP1ca MP1cb} { tap $name r $tItest }
-set x [expr {[sdx MCit l] + 0.9}]
 drop [cx MSF] [gy MSF] $tItest
-drop $x [gy MCit] $tItest
-m3 $tItest [cx MSF] $x
+m3 $tItest [cx MSF] [sdx MP1cb r]
+foreach x {20.0 36.0} {
+  via via3 $x $tItest
+  rect metal4 [expr {$x - 0.25}] [expr {$tItest - 0.25}] [expr {$x + 0.25}] [expr {$yCit - 14.0}]
+}
 
 # ---- ibp_test and vk: MPb as the diode, MPbo into MNd, MNd as the diode, MNk's gate
 m1h [gy MPb] [expr {[cx MPb] - 0.98}] [expr {[cx MPbo] + 0.98}]
