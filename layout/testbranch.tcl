@@ -226,7 +226,7 @@ m1v [cx MPbo] [ry MPbo] $yBP
 foreach name {MI1p MNRp1 MI2p} { patch $name l [ry $name] }
 foreach name {MI1p MNRp1 MNRp2 MI2p} { m1v [cx $name] [ry $name] $yBP 0.765 }
 
-# Cit's plate, outside both capm, over the rail
+# avdd onto Cit's bottom plate, between the two capm
 v1 29.0 $yTop
 rect metal2 28.8 [expr {$yTop - 0.2}] 29.2 [expr {$yTop + 0.2}]
 via via2 29.0 $yTop

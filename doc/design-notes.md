@@ -56,10 +56,11 @@ section says it is about a layout.
   into a plain NMOS sink that works at 0.15 V.
 - Test steering with an nfet_01v8_lvt pair passed 0.19 of 1.25 uA at ss_cold. Cause: 0.72 V
   of Vgs with body effect. Fix: a pfet_01v8_lvt pair.
-- The test branch's follower loop has 13.5 (ss_cold) to 29.1 deg of phase margin against
+- The test branch's follower loop had 13.5 (ss_cold) to 29.1 deg of phase margin against
   60 (benches/tbstab.sp). Cause: the MOS cap on itest works in depletion (0.39 to 0.55 pF
-  instead of 1.8), so the crossover (1.6 to 2.5 MHz) lies above the mirror-gate pole near
-  1.7 MHz. Fix: not chosen yet; the row test_loop_stability is pending.
+  instead of 1.8), so the crossover (1.6 to 2.5 MHz) lay above the mirror-gate pole near
+  1.7 MHz. Fix: a 3.4 pF MIM (two 28 x 30 um plates) from itest to avdd in its place. The
+  crossover falls to 0.38 to 0.58 MHz, and the margin is 66.9 deg (ss_cold_rclow) or more.
 
 ## DAC layout (layout/dac.tcl)
 
@@ -106,6 +107,9 @@ section says it is about a layout.
 - Met1 spacing errors at the avdd rail over the 1.68 um PMOS of the release logic. Cause:
   their ring met1 sat 0.055 um under the rail, joined by a narrow stub only. Fix: the stub
   covers the ring's whole width.
+- The test branch's 40 x 40 um MIM could not be drawn as one device. Cause: the kit's Magic
+  generator stops at 30 um a side. Fix: two 28 x 30 um MIMs with abutting bottom plates (MF 2
+  in the schematic), which LVS merges into one device of 1680 um2.
 - The OTA's gain on the extracted netlist is 0.45 dB below the schematic. Cause: the
   mirror's 4 um devices are drawn as 2 um halves for the common centroid, and a 2 um device
   falls in another model bin. The schematic with the same halves gives the extracted figure,

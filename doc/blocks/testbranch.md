@@ -30,10 +30,10 @@ switch of the sensor pin and its own logic (tmb, nor, inverters).
   ibp_test (one unit leg in the bias block) sinks from an lvt PMOS diode MPb (2/2, node
   0.78 V at ss_cold), MPbo (1/2) mirrors half into an NMOS diode MNd (2/4), and MNk (2/4)
   sinks 0.625 uA from vgp. All copies of iref, no self-biased loop.
-- Loop compensation: MOS cap pfet 15/15 from itest to avdd, meant to make itest the
-  dominant one of the follower loop's two slow nodes (itest -> vgp -> MP1 -> itest). It works
-  in depletion and gives 0.4 to 0.55 pF, not the 1.8 pF of full inversion, which is too
-  little (see Follower loop stability).
+- Loop compensation: Cit, a cap_mim_m3_1 of two 28 x 30 um plates (MF 2) from itest to
+  avdd, 3.4 pF typical and 3.0 pF at cap low. It makes itest the dominant node of the
+  follower loop (itest -> vgp -> MP1 -> itest). The top plate is on itest and the bottom
+  plate on avdd, so that itest follows a supply step and the mirror's Vsg does not move.
 - Steering: pfet_01v8_lvt 2/0.35 to sum (gate tmb) and to dump (gate tm). An nfet_01v8_lvt
   pair at 0.9 V was off at ss_cold (see failures).
 - Release: TG nfet_01v8_lvt 2/0.15 + pfet_01v8_lvt 2/0.35 from iin to sum (on when rel =
@@ -56,9 +56,14 @@ benches/blocks/testbranch_start.sp (avdd and iref ramp from 0 in 1 us, tm = 1):
 
 | figure | tt | ss_cold (res high) | ff_hot |
 |---|---|---|---|
-| test current at 12 us | 1.2501 uA | 1.2498 uA | 1.2504 uA |
-| p-p over 10..12 us (no sustained ringing) | 0.24 nA | 0.17 nA | 0.07 nA |
-| last crossing of 99% | 5.3 us | 6.5 us | 4.7 us |
+| test current at 12 us | 1.2500 uA | 1.2498 uA | 1.2503 uA |
+| p-p over 10..12 us (no sustained ringing) | 0.45 nA | 0.12 nA | 0.29 nA |
+| last crossing of 99% | 3.76 us | 4.17 us | 3.30 us |
+
+These come from `signoff sim benches/blocks.toml testbranch_start --corner C` on the
+schematic with Cit. The peak-to-peak figure is not ringing of the loop. It alternates from
+one 5 ns time step to the next, which is the trapezoidal rule's own ringing, and the same
+deck with `method=gear` reads under 0.1 pA at tt and ss_cold.
 
 Mismatch (dac_match.sp, 40 seeds, tt): test ratio error sigma 0.64%, 3 sigma 1.92% (limit 3%).
 
@@ -73,32 +78,36 @@ q = 0. The loop closes inside this cell (the dac only sinks current from itest),
 itest port cannot break it: the deck carries a copy of the cell with the follower's gate lead
 brought out, and the probe sits between itest and MSF's gate. tests/test_tbstab.py checks
 that the copy matches the netlist but for that lead. The project's row
-test_loop_stability asks 60 deg, as the integrator's loop does, and every corner misses it
-(schematic, `signoff sim signoff/alacount.toml tbstab --corner C` for tt, ss_cold and
-ff_hot, `signoff sim benches/blocks.toml tbstab --corner C` for the crossings):
+test_loop_stability asks 60 deg, as the integrator's loop does.
+
+The loop has two slow nodes. vgp carries the gates of MP1 and MP2 (0.84 to 0.94 pF each) on
+the follower's output resistance of about 50 kohm, a pole near 1.7 MHz at every corner. Cit
+puts the dominant pole on itest, and with about 10 uS of loop transconductance (MP1's gm
+through the follower) the crossover lands at 0.38 to 0.58 MHz, well under the vgp pole.
+ss_cold with cap low is the worst case, because it has the largest transconductance and the
+smallest Cit.
+
+Cit was sized by sweeping the MIM in a copy of the deck at every corner. At ss_cold_rclow a
+single 40 x 40 um MIM (3.2 pF) gave 65.9 deg, two 28 x 30 um plates 66.9 deg and two
+30 x 30 um plates 68.3 deg. The figures below are on this cell's schematic with Cit, from
+`signoff sim signoff/alacount.toml tbstab --corner C` (tt, ss_cold, ff_hot, with the DAC's
+extracted layout) and `signoff sim benches/crossings.toml tbstab --corner C` (the
+crossings, DAC schematic):
 
 | corner | phase margin | crossover | gain at 1 kHz |
 |---|---|---|---|
-| tt | 19.9 deg | 2.11 MHz | 69.5 dB |
-| ss_cold | 13.5 deg | 2.53 MHz | 70.5 dB |
-| ff_hot | 25.7 deg | 1.80 MHz | 67.8 dB |
-| ff_hot_lowv | 29.1 deg | 1.63 MHz | 66.8 dB |
-| ss_hot_highv | 23.1 deg | 1.80 MHz | 68.1 dB |
-| ss_cold_rclow | 13.5 deg | 2.53 MHz | 70.3 dB |
-| ff_hot_rchigh | 25.7 deg | 1.80 MHz | 67.9 dB |
+| tt | 71.0 deg | 0.459 MHz | 53.5 dB |
+| ss_cold | 71.4 deg | 0.463 MHz | 53.5 dB |
+| ff_hot | 69.9 deg | 0.472 MHz | 53.8 dB |
+| ff_hot_lowv | 69.5 deg | 0.467 MHz | 53.7 dB |
+| ss_hot_highv | 72.8 deg | 0.376 MHz | 51.7 dB |
+| ss_cold_rclow | 66.9 deg | 0.580 MHz | 55.6 dB |
+| ff_hot_rchigh | 73.7 deg | 0.380 MHz | 51.8 dB |
 
-The loop is stable but poorly damped. The start-up transient above only shows that it
-settles. The cause is two poles too close together. vgp carries the gates of MP1 and MP2
-(0.84 to 0.94 pF each) on the follower's output resistance of about 50 kohm, a pole near
-1.7 MHz at every corner. itest was meant to be the dominant node, but MCit sees 0.66 to
-0.78 V of Vsg against a threshold of 0.96 to 1.17 V for the long pfet_01v8, so it stays in
-depletion at 0.39 pF (ss_cold) to 0.55 pF (ff_hot). With about 0.5 pF on itest and about
-10 uS of loop transconductance (MP1's gm through the follower) the crossover lands above
-the vgp pole. MP1's own channel charge (L = 13 um) adds about 10 deg more lag at 1 MHz.
-ss_cold is worst because it has the smallest MCit and the largest transconductance. The
-capacitances, thresholds and gm are from an operating-point print of the same deck at each
-corner (`signoff sim --schematic`, not kept as a bench). The row stays on the pending list
-until the cell is changed.
+The itest pole lies below 1 kHz, so the gain read at 1 kHz falls in proportion to Cit. The
+deck's copy of the cell is the schematic, so the loop was not run on the extracted layout.
+The C-only extraction of `signoff run signoff/testbranch.toml` adds 172 fF of wiring to
+itest and 47 fF to vgp, against 3.4 pF and about 1.8 pF on those nodes.
 
 ## Layout
 
@@ -107,10 +116,18 @@ generators, one guard ring for each device, met1 rails and gate lines, met2 drop
 trunks. `make build/layout/testbranch.gds` writes the GDS and `testbranch.units.txt` in
 build/layout, and prints the centroids.
 
-The cell is 56.8 x 28.4 um (1609 um2). The top band holds the 13/13 mirror, its cascodes
-and MCit. The lower band has a PMOS row above an NMOS row with their gate lines facing, so
-that a shared gate is one jumper. The bias legs and the follower MSF are on the left, and
-the steering pair, the two transmission gates and their logic are on the right.
+The cell is 59.8 x 52.3 um (signoff reads 3123 um2). The top band holds the 13/13 mirror
+and its cascodes. The lower band has a PMOS row above an NMOS row with their gate lines
+facing, so that a shared gate is one jumper. The bias legs and the follower MSF are on the
+left, and the steering pair, the two transmission gates and their logic are on the right.
+
+Cit is drawn as two 28 x 30 um MIMs side by side, because the kit's generator stops at 30 um
+a side. They sit over the upper half of the top band, where the only met3 is the pair of y1
+and y2 trunks, and their capm keeps 1.34 um from those trunks. The plates cover the quad's
+top row (MP1a and MP2a) and the upper part of all four cascode halves, so each side of a
+matched pair sees the same metal above it. The two met3 bottom plates abut into one, which
+a via2 joins to the avdd rail between the caps, outside both capm. Each top plate reaches
+the itest trunk through its own met4 strap.
 
 | group | pattern | centroid x, y (um), both sides |
 |---|---|---|
@@ -149,3 +166,8 @@ The picture `doc/plots/layout_testbranch.png` is made by
   than the mirror (13/13), so its lower Vsg sets the mirror's Vsd (0.19 to 0.30 V).
 - Test steering with nfet_01v8_lvt at 0.9 V passed 0.19 uA of 1.25 at ss_cold (Vgs 0.72 V
   with body effect). Fix: pfet_01v8_lvt pair, Vsg = V(tbo), near 0.9 V and up.
+- The follower loop had 13.5 (ss_cold) to 29.1 deg of phase margin with a pfet_01v8 15/15
+  MOS cap on itest (tbstab, schematic). The cap sees 0.66 to 0.78 V of Vsg against a
+  threshold of 0.96 to 1.17 V, so it stays in depletion at 0.39 to 0.55 pF instead of the
+  1.8 pF it was sized for, and the crossover (1.6 to 2.5 MHz) lay above the vgp pole. Fix:
+  Cit, a 3.4 pF MIM, which gives 66.9 deg or more at every corner.
