@@ -204,13 +204,27 @@ def shifts(units: list[Unit], grad: Gradient) -> dict[str, tuple[float, float]]:
     return out
 
 
+def pieces_joined(device_shifts: dict[str, tuple[float, float]], present: set[str]) -> dict[str, tuple[float, float]]:
+    """Netlist name -> shift. A device drawn in pieces (MP1a and MP1b for the schematic's MP1)
+    takes the mean of its pieces' shifts, which is the shift at their centroid."""
+    groups: dict[str, list[tuple[float, float]]] = {}
+    for device, shift in device_shifts.items():
+        name = f"X{device}"
+        if name not in present and f"X{device[:-1]}" in present:
+            name = f"X{device[:-1]}"
+        groups.setdefault(name, []).append(shift)
+    return {name: (float(np.mean([s[0] for s in ss])), float(np.mean([s[1] for s in ss])))
+            for name, ss in groups.items()}
+
+
 def apply_gradient(text: str, device_shifts: dict[str, tuple[float, float]], skip=()) -> str:
     """The netlist with every device of device_shifts shifted; a device that is not in it fails,
     except those in skip (the dummies, which the schematic does not hold)."""
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise GradientError("netlist has no .subckt")
-    wanted = {f"X{d}": s for d, s in device_shifts.items() if d not in skip}
+    present = {line.split()[0] for line in lines if line.strip()}
+    wanted = pieces_joined({d: s for d, s in device_shifts.items() if d not in skip}, present)
     out, found = [], set()
     for line in lines:
         name = line.split()[0] if line.strip() else ""

@@ -152,3 +152,16 @@ def test_main_fails_without_inputs(tmp_path, monkeypatch):
     (tmp_path / "build/layout/testbranch.units.txt").write_text("test MP1 x y\n")
     assert gr.main(["gradient.py", "record.txt"]) != 0          # present but garbled
     assert not (tmp_path / "record.txt").exists()
+
+
+def test_device_drawn_in_pieces_takes_their_mean():
+    # MB drawn as halves MBa (80 um right) and MBb (40 um left): its shift is the one at +20 um
+    units = [gr.Unit("test", "MBa", 80.0, 0.0), gr.Unit("test", "MBb", -40.0, 0.0)]
+    for ordered in (units, units[::-1]):
+        text = gr.apply_gradient(CELL, {u.device: (1e-5 * u.x, 1.0) for u in ordered})
+        assert source_of(text, "MB")[2] == pytest.approx(2e-4, rel=1e-9)
+
+
+def test_piece_of_no_device_fails():
+    with pytest.raises(gr.GradientError, match="not in the netlist"):
+        gr.apply_gradient(CELL, {"MCa": (1e-3, 1.0)})

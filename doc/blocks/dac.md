@@ -183,7 +183,9 @@ the DAC's schematic), the trim sweep and the per-pulse charge at ss_cold and ff_
 The kit's mismatch model has no position term, so the 40-draw rows cannot tell a
 common-centroid array from a careless one. `make gradient` puts a linear gradient over the
 drawn positions by hand. `meas/gradient.py` reads every unit's centre from
-build/layout/dac.units.txt and writes copies of the dac, bias and testbranch netlists in
+build/layout/dac.units.txt (and the test branch's PMOS mirror from
+build/layout/testbranch.units.txt; a device drawn in halves takes the shift at their centroid)
+and writes copies of the dac, bias and testbranch netlists in
 which each listed mirror and fine finger has a threshold shift dVth = gx x + gy y (a source in
 its gate lead, raising |Vth|) and each listed resistor has its L scaled by 1 + rx x + ry y.
 Positions are taken from the centre of the array's bounding box. `benches/gradient.sp`, the
@@ -198,9 +200,9 @@ run with no gradient (full scale 99.9995%, test ratio +0.0185%):
 
 | gradient | full scale, drawn | full scale, naive | test ratio, drawn | test ratio, naive |
 |---|---|---|---|---|
-| Vth 1 mV per 100 um along x | +0.0030% | -0.1567% | -0.0275% | -0.5035% |
+| Vth 1 mV per 100 um along x | +0.0030% | -0.1567% | -0.0274% | -0.8812% |
 | Vth, along y | +0.0001% | 0.0000% | -0.0001% | 0.0000% |
-| Vth, diagonal | +0.0022% | -0.1106% | -0.0195% | -0.3562% |
+| Vth, diagonal | +0.0022% | -0.1106% | -0.0194% | -0.6235% |
 | sheet resistance 1% per 100 um along x | +0.0073% | -0.9594% | -0.0675% | -0.6431% |
 | sheet resistance, along y | 0.0000% | 0.0000% | -0.0001% | 0.0000% |
 | sheet resistance, diagonal | +0.0053% | -0.6787% | -0.0478% | -0.4558% |
@@ -215,8 +217,8 @@ ratio for the same gradients. Its full-scale error under a threshold gradient is
 one only because its iout fingers sit at the low-threshold end and make up part of the output
 units' loss: a one-off run with the fingers left unshifted gave -0.39%.
 
-The test branch has no layout in this run, so its PMOS mirror (MP1, MP2) carries no gradient,
-and the record says so. Once the test branch's layout writes
-build/layout/testbranch.units.txt, `make gradient` takes it. The bias block's legs have no
+The test branch's mirror halves are drawn as a cross-quad, so its own share of a threshold
+gradient cancels (the drawn test-ratio change is the same with and without it); in the naive
+arrangement its two devices stand side by side and add about 0.4% to the test ratio. The bias block's legs have no
 drawn positions and are copied unchanged. The record, with the centroid of every group, is
 doc/runs/gradient.txt.
