@@ -96,17 +96,17 @@ CORNERS := tt ss_cold ff_hot
 
 trim: build
 	@mkdir -p $(RUNS)
-	{ echo "# make trim: benches/trim.sp through signoff sim, schematic, $$(date -u +%F)"; \
+	{ echo "# make trim: benches/trim.sp through signoff sim, dac, ota and testbranch extracted, $$(date -u +%F)"; \
 	  for c in $(CORNERS); do signoff sim $(SWEEPS) trim --corner $$c | sed -n 1p; done; } | tee $(RUNS)/trim.txt
 
 spare: build
 	@mkdir -p $(RUNS)
-	{ echo "# make spare: benches/spare.sp, no mismatch, through signoff sim, schematic, $$(date -u +%F)"; \
+	{ echo "# make spare: benches/spare.sp, no mismatch, through signoff sim, dac, ota and testbranch extracted, $$(date -u +%F)"; \
 	  for c in $(CORNERS); do signoff sim $(SWEEPS) spare --corner $$c | sed -n 1p; done; } | tee $(RUNS)/spare.txt
 
 overrange: build
 	@mkdir -p $(RUNS)
-	{ echo "# make overrange: benches/overrange.sp through signoff sim, tt, schematic, $$(date -u +%F)"; \
+	{ echo "# make overrange: benches/overrange.sp through signoff sim, tt, dac, ota and testbranch extracted, $$(date -u +%F)"; \
 	  signoff sim $(SWEEPS) overrange --corner tt | sed -n 1p; } | tee $(RUNS)/overrange.txt
 
 # one block bench at one corner of benches/corners.toml (schematic)
@@ -124,7 +124,7 @@ crossings: build
 	{ echo "# make crossings: benches/blocks.toml (schematic) and benches/crossings.toml (ota, dac, testbranch extracted) through signoff sim, $$(date -u +%F)"; \
 	  signoff sim $(BLOCKS) ota_op cmp_range dac_dc testbranch_start --corner ss_cold,$(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
 	  signoff sim benches/crossings.toml conv --corner $(CROSSINGS) --at iin=0.5u,9u -j 4 | grep -v '^Not a sign-off'; \
-	  signoff sim benches/crossings.toml test leak tbstab --corner $(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
+	  signoff sim benches/crossings.toml test leak tbstab stab --corner $(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
 	} | tee $(RUNS)/crossings.txt
 
 # linear gradients over the drawn positions (dac, and testbranch once drawn), tt
