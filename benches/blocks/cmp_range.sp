@@ -83,6 +83,9 @@ while k lt 32
 end
 meas tran iav avg i(vdd) from=1.6005u to=3.2005u
 let iav_ua = -iav*1e6
-echo "wrong_decisions $&nerr max_delay_ns $&dmax max_kick_mV $&kmax i_avg_ua $&iav_ua"
+echo "wrong_decisions = $&nerr"
+echo "max_delay_ns = $&dmax"
+echo "max_kick_mv = $&kmax"
+echo "i_avg_ua = $&iav_ua"
 .endc
 .end

@@ -48,8 +48,11 @@ bench's 10 uA reference. A complementary steering pair sends it to `sum` (q = 1)
 ## Measured (schematic; benches in benches/blocks)
 
 dac_dc.sp: DAC + bias + testbranch; sum, dump at 0.9 V by sources; iref 10 uA source.
-ss_cold = `dac_corner_ss_cold.sp` (kit ss devices, res high, cap high), 1.62 V, -40 C;
-tt 1.8 V 27 C; ff 1.98 V 85 C (kit ff section: res, cap nominal).
+These figures come from the deck's first form, which loaded the kit by hand: ss_cold with
+the kit's ss devices and high resistors and capacitors at 1.62 V, -40 C; tt 1.8 V 27 C; ff
+1.98 V 85 C with nominal passives. The deck now runs through `make block BENCH=dac_dc
+CORNER=...` on the corners of benches/corners.toml; its figures at ss_cold and the crossings
+are in doc/runs/crossings.txt.
 
 | figure | tt | ss_cold (res high) | ff_hot |
 |---|---|---|---|
@@ -75,8 +78,8 @@ charge into sum over one 200 ns period minus IFS x 100 ns):
 | iout excursion over a period | 0.883..0.903 V | 0.802..0.842 V | 0.888..0.905 V |
 | vcn / vgn ripple p-p | 0.23 / 0.01 mV | 0.49 / 0.02 mV | 0.25 / 0.01 mV |
 
-dac_match.sp (tt_mm, 27 C, seeds 1..40 by `setseed N` + `mc_source`, one draw a run, each
-instance its own draw; the figures move between draws):
+A 40-draw deck of the first cut (tt, one draw a run, each instance its own draw; the match
+bench of signoff/alacount.toml now carries these rows):
 - IFS / iref: mean 100.005%, sigma 0.154% (min 99.700, max 100.271). Budget 0.3, limit 0.5.
 - test ratio error (8 Itest/IFS - 1, through the testbranch's PMOS mirror): mean +0.08%,
   sigma 0.64%, 3 sigma 1.92% (max |err| 1.90%). Limit 3% at 3 sigma. An earlier 40-copy run

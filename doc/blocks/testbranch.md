@@ -65,7 +65,7 @@ schematic with Cit. The peak-to-peak figure is not ringing of the loop. It alter
 one 5 ns time step to the next, which is the trapezoidal rule's own ringing, and the same
 deck with `method=gear` reads under 0.1 pA at tt and ss_cold.
 
-Mismatch (dac_match.sp, 40 seeds, tt): test ratio error sigma 0.64%, 3 sigma 1.92% (limit 3%).
+Mismatch (a 40-draw deck of the first cut, tt): test ratio error sigma 0.64%, 3 sigma 1.92% (limit 3%). The match bench of signoff/alacount.toml now carries the row.
 
 Not run: release switch on-resistance, charge injection and leakage at ff_hot; the logic's
 timing.
