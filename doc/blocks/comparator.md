@@ -63,10 +63,10 @@ All benches are in `benches/blocks/` and are plain ngspice decks. Each one:
 - drives vout from a source behind 20 kohm || 5 pF;
 - loads q with 40 fF (30 fF DAC driver + 10 fF logic) and qb with 30 fF.
 
-Each bench is run at a corner by editing `.param vdd`, `.temp` and the `.lib` corner: tt
-1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C. The MOS models follow the corner, and the
-res/cap models are nominal in those .lib sections (the cells hold no R or C). All figures
-come from the schematic, with junction areas, and nothing was run on a layout.
+Each bench runs at a corner by `make block BENCH=NAME CORNER=CORNER` (tt 1.8 V 27 C,
+ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, and the crossings of benches/corners.toml). The
+cells hold no R or C, so the passive corners do not move them. All figures come from the
+schematic, with junction areas; the comparator is not drawn.
 
 - `cmp_delay.sp`: vout = 0.9 V - sign x overdrive, with vref fixed, as in the top. The
   sign alternates every clock, so both q edges are timed. Overdrives are 1, 3, 10, 30, 100

@@ -47,9 +47,10 @@ modulation: the ibp diode has Vsd 0.6 to 0.8 V and the sources have 0.22 to 0.3 
 
 ## Measured figures
 
-All figures come from the schematic, with the MOS corners from the .lib and res/cap
-corners nominal. Each bench is run at a corner by replacing its `.lib` corner,
-`.param vdd` and `.temp`.
+The figures in this section come from the schematic, from the decks' first form, which
+loaded the kit by hand with the MOS corner only (res and cap nominal). The decks now run on
+the corners of benches/corners.toml through `make block BENCH=NAME CORNER=CORNER`; the
+crossings' figures are in doc/runs/crossings.txt.
 
 ### `benches/blocks/ota_ac.sp` (AC)
 
