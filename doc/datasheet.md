@@ -1,27 +1,32 @@
-# Alacount datasheet (first cut)
+# Alacount datasheet
 
-Current-input, first-order delta-sigma channel, SKY130, 1.8 V analog supply. 0 to 10 uA
-into a count of ones over a 256-clock window at 10 MHz, with a test mode that checks the
-whole channel without a precision current source.
+Alacount is a current-input, first-order delta-sigma channel for a microcontroller's analog
+front end, on SKY130 with a 1.8 V analog supply (1.62 to 1.98 V, -40 to 85 C). It turns 0 to
+10 uA into a count of ones over a 256-clock window at 10 MHz, count = Iin x 256 / 10 uA, and
+it has a test mode that checks the whole channel without a precision current source. The
+feedback DAC never turns off: a complementary pair steers its 10 uA either into the
+integrator's summing node or into a dump node held at the integrator's reference, so every
+clock removes the same charge.
 
-**Status.** Every figure here comes from the **schematic** (transistor-level netlists from
-xschem, junction areas on every MOSFET, the analog top's estimated wire loads), simulated
-in ngspice with the kit's models, the logic in Icarus through d_cosim. No block is drawn or
-extracted yet, and the real-number model is not built: the rows that ask for an extracted
-layout or the model are open (signoff/pending). Each figure names its run:
-- "signoff run": `signoff run signoff/alacount.toml` (CI's command, `make check`), 2026-12-20;
-- "make X": a recorded sweep, its output in doc/runs/;
-- "block bench": a leaf cell's own bench in benches/blocks/, doc/blocks/CELL.md.
+The OTA, the DAC and the test branch are drawn in Magic and simulated from their extracted
+layout; the comparator, the bias tree, Cint, the reset switch and the wires between blocks
+are schematic (the wires as estimates). The logic runs in Icarus inside every whole-channel
+bench. Each figure below names its view (extracted, schematic or model) and its run:
+- "signoff run": `signoff run signoff/alacount.toml`, CI's command (`make check`), @@DATE@@;
+- "signoff run, CELL": `signoff run signoff/CELL.toml`, the drawn block alone;
+- "make X": a recorded run, its output in doc/runs/;
+- "block bench": a leaf cell's own bench (benches/blocks, `make block`), detail in doc/blocks/.
 
 Corners: tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance);
-ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance). The crossings of these ranges are
+in "Corners and crossings" below.
 
 ## Pins
 
 | pin | kind | function |
 |---|---|---|
 | avdd, avss | supply | analog supply 1.62 to 1.98 V, ground |
-| vref | analog in | integrator reference and dump node, 0.9 V from the board (the plan: through 100 ohm) |
+| vref | analog in | integrator reference and dump node, 0.9 V from the board through 100 ohm |
 | iref | analog in | 10 uA reference current drawn from avdd into this pin; sets full scale |
 | iin | analog in | sensor input, 0 to 10 uA into the pin; parked on vref during reset and test mode |
 | clk | digital in | 10 MHz, 50% |
@@ -33,114 +38,151 @@ ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 
 ## Operation
 
-- Power-up: rst_n low holds rst = 1: Cint is shorted by the T-switch (vout = sum = vref),
-  the pin is parked on vref, q = 0. rst stays high for 4 clocks after rst_n rises.
+- Power-up: rst_n low holds rst = 1. Cint is shorted by the T-switch (vout = sum = vref),
+  the pin is parked on vref and q = 0. rst stays high for 4 clocks after rst_n rises.
 - After rst: 16 settling clocks, then back-to-back 256-clock windows. The logic samples q on
   the falling clock edge; at each window's end count loads and valid pulses for one clock.
-- A window with no ones restarts the sequence (rst pulse, settling): the integrator is
-  re-centred after every empty window, so a dark period cannot leave it at its rail
-  (second design review, case 2). Below about 40 nA a window reads 0 or 1.
-- Test mode: a change of tm_req restarts the sequence; the pin is parked and the test
-  branch's 1.25 uA (one eighth of full scale) flows into sum: count 32 ideal, pass = 1 for
-  counts 30 to 34, held until the next window ends.
-- Over range (Iin > 10 uA): counts read 256 with ovr set; vout clips and the excess charge
+- A window with no ones restarts the sequence, so a dark period cannot leave the integrator
+  at its rail for the next window. Below about 40 nA a window reads 0 or 1.
+- Test mode: a change of tm_req restarts the sequence. The pin is parked and the test
+  branch's 1.25 uA (one eighth of full scale) flows into sum: the ideal count is 32, and
+  pass = 1 for counts 30 to 34, held until the next window ends.
+- Over range (Iin > 10 uA): counts read 256 with ovr set. vout clips and the excess charge
   piles on the sensor's capacitance, which the loop pays back at 10 uA - Iin once the input
-  returns (see below). A reset (rst_n or a tm_req change) clears it at once.
+  returns. A reset (rst_n or a tm_req change) clears it at once.
 
-## Main figures
+## Electrical characteristics
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| count error at 0.5 / 2.5 / 5 / 9 uA (trim code 8) | within 4 | +0.2 / -1 / 0 / -0.4 | +0.2 / 0 / 0 / -0.4 | +0.2 / -1 / +1 / -0.4 | schematic, signoff run, conv |
-| test mode: count / pass | 30 to 34 / 1 | 33 / 1 | 32 / 1 | 32 / 1 | schematic, signoff run, test |
-| input error current (zero input, DAC on dump) | within 1 nA | +0.0014 nA | +0.0006 nA | -0.0011 nA | schematic, signoff run, leak |
-| Cint read by the leak bench's 10 nA calibration | - | 5.04 pF | 5.64 pF | 4.47 pF | schematic, signoff run, leak |
-| analog supply power, window average, 0.5 to 9 uA | 310 uW at tt | 151.7 to 152.2 uW | 133.4 to 133.8 uW | 171.5 to 172.0 uW | schematic, signoff run, conv |
-| integrator loop phase margin, normal / test / reset | 60 deg | 105 / 70.7 / 70.4 | 94 / 73.3 / 72.8 | 96 / 68.7 / 68.5 | schematic, signoff run, stab |
-| loop unity-gain frequency, normal / test / reset | - | 3.4 / 57 / 57 MHz | 54 / 58 / 59 MHz | 3.0 / 57 / 57 MHz | schematic, signoff run, stab |
-| DAC full scale at code 8, no mismatch | - | 99.999% | 99.923% | 100.01% | schematic, make spare |
-| DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.146% (mean 100.01%) | - | - | schematic, signoff run, match |
-| test-to-full-scale ratio error, mean +- 3 sigma, 40 draws | within 3% | -1.61 to +2.05% (sigma 0.61%) | - | - | schematic, signoff run, match |
-| first window after a dark period (vout at its rail), 0.5 uA | within 4 (the project's row) | +0.2 | -0.8 | +0.2 | schematic, signoff run, dark |
-| INL 1% to 95% FS, model | 0.3% FS | not built | | | - |
+@@MAIN@@
 
 ![vout and the bits at 5 uA](plots/demo_5u.png)
 
-*vout (top) and q (bottom) at 5 uA, tt, schematic: `make demo` (the conv bench through
-signoff sim), plotted by meas/plot_conv.py.*
+*vout (top) and q (bottom) at 5 uA, tt: `make demo` (the conv bench through signoff sim,
+@@DEMOVIEW@@), plotted by meas/plot_conv.py.*
 
 ![conversion error against input](plots/conversion.png)
 
-*Count error against input current at each corner, schematic: the conversion row of the
+*Count error against input current at each corner, extracted core: the conversion row of the
 signoff run, plotted by meas/plot_values.py (`make plots`).*
+
+## Drawn blocks
+
+| block | size | area | DRC / LVS | own rows on the extracted block (tt / ss_cold / ff_hot) | run |
+|---|---|---|---|---|---|
+| dac | 146.9 x 113.5 um | 16,724 um2 | 0 / match | full scale at code 8: 99.999 / 99.909 / 100.008% (99 to 101) | signoff run, dac |
+| ota | @@OTASIZE@@ | @@OTAAREA@@ | 0 / match | @@OTAROWS@@ | signoff run, ota |
+| testbranch | 59.8 x 52.3 um | 3,123 um2 | 0 / match | test current into sum: 1.25022 / 1.24984 / 1.25034 uA (1.20 to 1.30) | signoff run, testbranch |
+
+The drawn core takes about @@COREAREA@@ um2 of the plan's 200 x 200 um; Cint (50 x 50 um) sits
+beside it. The planted layout fault, one dummy unit's drain left on the DAC's output net, is
+caught by LVS (signoff run, dac: faults passed).
+
+![DAC layout](plots/layout_dac.png)
+
+*The DAC: 8 x 5 slots of units (master, output, fine and test in one common-centroid
+pattern, a ring of dummies), the 64 fine fingers below on the right, trim and steering
+switches below on the left. Pictures of the layouts are made by `make layout-plots`.*
+
+![OTA layout](plots/layout_ota.png) ![test branch layout](plots/layout_testbranch.png)
+
+*The OTA (input pair ABBA, folding and mirror units interdigitated) and the test branch
+(PMOS mirror as a cross-quad, under its two compensation MIMs).*
+
+Matching is placed so that a linear gradient cancels in every matched group. The kit's
+mismatch model has no position term, so `make layout` prints each group's centroid and
+`make gradient` applies a stated gradient over the drawn positions (schematic netlists with
+the drawn positions, tt; doc/runs/gradient.txt):
+
+| gradient | full-scale error, drawn | naive row | test-ratio change, drawn | naive row |
+|---|---|---|---|---|
+| threshold 1 mV per 100 um, along x | +0.0030% | -0.157% | -0.027% | -0.881% |
+| threshold, diagonal | +0.0022% | -0.111% | -0.019% | -0.624% |
+| sheet resistance 1% per 100 um, along x | +0.0073% | -0.959% | -0.068% | -0.643% |
+| sheet resistance, diagonal | +0.0053% | -0.679% | -0.048% | -0.456% |
+
+The naive row is an arrangement made up by the script (all masters at one end, then the
+outputs, the fine cell and the test unit), shown only to size what the pattern removes.
+
+## Schematics
+
+The leaf cells are drawn in xschem, and the .sch files are the source. The DAC and the OTA:
+
+![DAC schematic](plots/schematic_dac.png)
+
+![OTA schematic](plots/schematic_ota.png)
 
 ## Trim (make trim)
 
 Offset-binary fine cell: 64 cascode fingers of 1/32 unit under a 2-unit device; 24 fixed to
-the output, 1/2/4/8 steered by trim0..trim3, the rest to dump. Schematic, `make trim`:
+the output, 1/2/4/8 steered by trim0..trim3, the rest to dump. Extracted DAC, OTA and test
+branch, `make trim` (doc/runs/trim.txt):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code 0 / 8 / 15, % of 10 uA | 96.874 / 99.999 / 102.73 | 96.814 / 99.923 / 102.66 | 96.881 / 100.01 / 102.75 |
-| step, least to largest (% FS) | 0.3905 to 0.3909 | 0.3828 to 0.3913 | 0.3908 to 0.3910 |
+| code 0 / 8 / 15, % of 10 uA | 96.874 / 99.999 / 102.73 | 96.800 / 99.909 / 102.64 | 96.881 / 100.01 / 102.75 |
+| step, least to largest (% FS) | 0.3905 to 0.3909 | 0.3831 to 0.3914 | 0.3908 to 0.3910 |
 | monotonic | yes | yes | yes |
 
 ## Bias and headroom (make spare)
 
-Schematic, `make spare` (match bench without mismatch): the OTA's bias currents as the bias
-block delivers them (design 5 uA each), the OTA's supply current (design 58.6 uA at tt), and
-the test leg's spare: its drain above the lowest drain voltage that keeps 99% of its current
-(the plan budgets 150 mV at ss_cold).
+Extracted DAC, OTA and test branch, no mismatch, `make spare` (doc/runs/spare.txt): the OTA's
+bias currents as the bias block delivers them (design 5 uA each), the OTA's supply current,
+and the test leg's spare (its drain above the lowest drain voltage that keeps 99% of its
+current; the plan budgets 150 mV at ss_cold).
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ibp_ota / ibn_ota | 5.000 / 5.016 uA | 5.000 / 4.983 uA | 5.000 / 5.045 uA |
-| OTA supply current | 58.61 uA | 56.90 uA | 59.99 uA |
-| test leg spare | 673 mV | 452 mV | 898 mV |
+| ibp_ota / ibn_ota | 5.000 / 5.016 uA | 5.000 / 4.984 uA | 5.001 / 5.045 uA |
+| OTA supply current | 58.59 uA | 56.88 uA | 59.98 uA |
+| test leg spare | 679 mV | 459 mV | 904 mV |
+
+@@SPARENOTE@@
 
 ## Over range (make overrange)
 
-12 uA for two windows, then 9 uA, tt, schematic, `make overrange` (doc/runs/overrange.txt):
+12 uA for two windows, then 9 uA, tt, extracted core, `make overrange`
+(doc/runs/overrange.txt):
 
 | window | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
 | input | 12 uA | 12 uA | 9 uA | 9 uA | 9 uA |
 | count / ovr | 256 / 1 | 256 / 1 | 251 / 0 | 230 / 0 | 230 / 0 |
 
-The excess charge of the over-range windows (about 21 pC, held on the sensor's capacitance;
-the pin fell to 0.44 V) is paid back at 10 uA - 9 uA within the first window after the input
-returns; the next windows read 230 (ideal 230.4). A designer who needs the first window after
-an over-range right can pulse rst_n or toggle tm_req, which clears it at once.
+The excess charge of the over-range windows (about 21 pC on the sensor's capacitance; the
+pin fell to 0.44 V) is paid back at 10 uA - 9 uA within the first window after the input
+returns, and the next windows read 230 (ideal 230.4). To have the first window after an
+over-range right, pulse rst_n or toggle tm_req, which clears it at once.
 
-## Blocks (block benches, schematic; detail in doc/blocks/)
+## Corners and crossings (make crossings)
 
-| block | figure | ss_cold | tt | ff_hot |
-|---|---|---|---|---|
-| OTA | open-loop gain | 62.5 dB | 63.5 dB | 64.0 dB |
-| OTA | supply current | 56.9 uA | 58.6 uA | 59.9 uA |
-| OTA | output swing (gain above 40 dB), 10 uA each way | 0.29 to 1.23 V | 0.34 to 1.34 V | 0.39 to 1.45 V |
-| comparator | decision at 1 mV, q rise / fall (limit 5 ns at ss_cold) | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns |
-| comparator | kickback on vref / vout (limit 10 mV) | 1.96 / 0.69 mV | 2.02 / 0.74 mV | 1.94 / 0.79 mV |
-| comparator | average current at 10 MHz (limit 15 uA) | 1.26 uA | 1.45 uA | 2.32 uA |
-| DAC | charge error per on-event (1010 pattern; plan 4 fC) | 0.50 fC | 1.25 fC | 1.61 fC |
-| bias | total current (limit 25 uA) | 16.25 uA (design) | | |
-| test branch | supply current (limit 5 uA) | 5.0 uA (design) | | |
+Each block's shortest bench ran at ss_cold and at the crossings that the ranges allow, and
+the channel (extracted core) at each crossing (doc/runs/crossings.txt): ff_hot_lowv (ff,
+1.62 V, 85 C, low R and C), ss_hot_highv (ss, 1.98 V, 85 C, high R and C), ss_cold_rclow
+(ss, 1.62 V, -40 C, low R and C) and ff_hot_rchigh (ff, 1.98 V, 85 C, high R and C).
 
-## Known limits of this cut
+| crossing | count error 0.5 / 9 uA | test count / pass | input error | integrator PM, least | follower PM |
+|---|---|---|---|---|---|
+| ff_hot_lowv | +0.2 / -0.4 | 32 / 1 | -0.0047 nA | 63.7 deg | 69.7 deg |
+| ss_hot_highv | +0.2 / -0.4 | 32 / 1 | -0.0061 nA | 67.7 deg | 72.9 deg |
+| ss_cold_rclow | +0.2 / -0.4 | 32 / 1 | -0.0012 nA | 64.3 deg | 67.1 deg |
+| ff_hot_rchigh | +0.2 / -0.4 | 32 / 1 | -0.0053 nA | 67.4 deg | 73.8 deg |
 
-- Not drawn: no layout, so no extracted figure; test_ratio and dac_sigma ask for an extracted
-  layout and are met on the schematic only.
-- The OTA sources 20 uA at ss_cold only up to 1.02 V (the plan asks 1.2 V); in the loop it
-  sources and sinks 10 uA, where the swing is met. It leaves about 20 mV unsettled 100 ns
-  after a DAC pulse in normal mode (charge is not lost; the conversion rows hold).
-- At 5 uA the loop runs a limit cycle of three clocks up and three down (vout 0.78 to
-  1.0 V, `make demo`) rather than alternating bits: the OTA's settling (about 60 ns in normal
-  mode) adds delay inside the loop. Charge is balanced and the count is right (error 0 at
-  5 uA, signoff run), but the band is wider than one quantum; the OTA's speed is the place
-  to win it back when the blocks are polished.
-- The real-number model, the INL and agreement rows, the logic's signoff benches and the
-  OpenROAD flow are not built (third issue).
-- Noise: no .noise run yet (ngspice's devices are silent in transient; the model will carry
-  the estimate).
-- Mismatch was run at tt only (40 draws); the comparator's random offset is a hand estimate
-  (about 10 mV sigma), which moves vout's band, not the count.
+The comparator decided every case of its range bench right at each crossing (0.55 to 1.25 V
+on either input, 0.55 to 1.39 ns), the DAC's full scale stayed within 99.92 to 100.00% of
+10 uA, and the test branch started to 1.25 uA at each. @@OTACROSS@@
+
+## Blocks (block benches; detail in doc/blocks/)
+
+| block | figure | ss_cold | tt | ff_hot | view |
+|---|---|---|---|---|---|
+| comparator | decision at 1 mV, q rise / fall (plan 5 ns at ss_cold) | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns | schematic |
+| comparator | kickback on vref / vout (plan 10 mV) | 1.96 / 0.69 mV | 2.02 / 0.74 mV | 1.94 / 0.79 mV | schematic |
+| comparator | average current at 10 MHz (plan 15 uA) | 1.26 uA | 1.45 uA | 2.32 uA | schematic |
+| DAC | charge error per on-event (1010 pattern; plan 4 fC) | 0.50 fC | 1.25 fC | 1.61 fC | schematic |
+| bias | total current (plan 25 uA) | 16.25 uA (design) | | | schematic |
+| test branch | supply current (plan 5 uA) | 5.0 uA (design) | | | schematic |
+
+## Open items
+
+What is not met or not built stands in signoff/pending, which CI prints. Today:
+@@PENDING@@
