@@ -146,15 +146,15 @@ set NL sky130_fd_pr__nfet_01v8_lvt
 
 # ---- rows, bottom to top
 # band C: input pair, tail and bias row, all NMOS cells standing on y = 0
-# band B: PMOS cascodes and vbpc leg (left), NMOS mirror (middle), CC (right)
-# band A: the two rows of 8/2 lvt PMOS units on ibp
+# band B: vbpc leg, PMOS cascodes either side of the NMOS mirror
+# band A: the two rows of 16/2 lvt PMOS units on ibp, CC over the upper row's right half
 set yPair 5.84
 set yTail 2.34
 set yP3 20.42
 set yM 17.14
 set yC [expr {$yM + 3.98}]
-set yP2 31.26
-set yP1 [expr {$yP2 + 9.84}]
+set yP2 35.26
+set yP1 [expr {$yP2 + 17.84}]
 
 # trunks (met3)
 set tInp -1.2
@@ -168,8 +168,8 @@ set tS1 18.8
 set tS2 19.5
 set tOut 23.6
 set tM 24.3
-set tF1 35.85
-set tF2 36.55
+set tF1 [expr {$yP2 + 8.59}]
+set tF2 [expr {$yP2 + 9.29}]
 
 # ---- input pair: ABBA, so a gradient along the row moves both sides alike
 set i 0
@@ -181,7 +181,7 @@ foreach name {MN1a MN2a MN2b MN1b} {
 # ---- tail units, ibn diode, vbpc leg and vbnc leg
 set x 10.6
 foreach {name model w l} {MNBP N 3 2  MNTa N 3 1  MNTb N 3 1  MNTc N 3 1  MNTd N 3 1  MNTe N 3 1
-                          MNB N 3 1  MNBD N 1.5 0.5  MNBT N 1 8} {
+                          MNTf N 3 1  MNB N 3 1  MNBD N 1.5 0.5  MNBT N 1 8} {
   set hw [expr {$l / 2.0 + 0.925}]
   set hh [expr {$w / 2.0 + 0.84}]
   dev $name [set $model] $w $l [expr {$x + $hw}] $hh top bot
@@ -189,17 +189,24 @@ foreach {name model w l} {MNBP N 3 2  MNTa N 3 1  MNTb N 3 1  MNTc N 3 1  MNTd N
 }
 
 # ---- PMOS cascodes and the vbpc diode stack, tops on band A
+# Each cascode is four 10/1 pieces, ABBA left of the mirror and again right of it.
 set xC1 [expr {1.98 + 3.96 * 2 + 1.045}]
-dev MPC1 $PL 10 1 $xC1 $yP3 top bot
-dev MPC2 $PL 10 1 [expr {$xC1 + 2.96}] $yP3 top bot
+set xM [expr {$xC1 + 3 * 2.96 + 4.775}]
+set xR [expr {$xM + 3 * 3.15 + 4.105}]
+set i 0
+foreach name {MPC1a MPC2a MPC2b MPC1b} {
+  dev $name $PL 10 1 [expr {$xC1 + 2.96 * $i}] $yP3 top bot
+  dev [string map {a c b d} $name] $PL 10 1 [expr {$xR + 2.96 * $i}] $yP3 top bot
+  incr i
+}
 dev MPBD $PL 10 1 [expr {$xC1 - 2.96}] $yP3 top bot
-dev MPBT $PL 1 2 [expr {$xC1 - 2.96 - 3.46}] [expr {$yP3 + 4.5}] top bot
+dev MPBT $PL 2.5 2 [expr {$xC1 - 2.96 - 3.46}] [expr {$yP3 + 3.75}] top bot
 
 # ---- NMOS mirror and its cascodes: ABBA columns, the cascode above its mirror device
 # The cascode sits 0.25 um left so that the two source/drain stripes line up.
 set cols {1a 2a 2b 1b}
 for {set i 0} {$i < 4} {incr i} {
-  set c [expr {18.025 + 3.15 * $i}]
+  set c [expr {$xM + 3.15 * $i}]
   set k [lindex $cols $i]
   dev MNM$k $N 2 1 $c $yM top bot
   dev MNC$k $N 2 0.5 [expr {$c - 0.25}] $yC top bot
@@ -211,16 +218,16 @@ set row1 {MPD1 MPF1a MPF2a MPF2b MPF1b MPF1c MPF2c MPF2d MPF1d MPF1e MPF2e MPD2}
 set row2 {MPBN MPF2f MPF1f MPF1g MPF2g MPF2h MPF1h MPF1i MPF2i MPF2j MPF1j DUMP}
 for {set k 0} {$k < 12} {incr k} {
   set x [expr {1.98 + 3.96 * $k}]
-  dev [lindex $row1 $k] $PL 8 2 $x $yP1 bot top
-  dev [lindex $row2 $k] $PL 8 2 $x $yP2 top bot
+  dev [lindex $row1 $k] $PL 16 2 $x $yP1 bot top
+  dev [lindex $row2 $k] $PL 16 2 $x $yP2 top bot
 }
 
-# ---- CC, 16 x 16 MIM: top plate on out, bottom plate on avss; its met3 keeps 1.34 um
-# from every trunk
-set xCC 38.59
-set yCC 16.0
+# ---- CC, 24 x 24 MIM over the upper unit row: top plate on out, bottom plate on avss.
+# The avss plate screens the row's wiring from out. Its met3 keeps 1.34 um from the f trunks.
+set xCC 35.2
+set yCC [expr {$tF2 + 14.0}]
 box ${xCC}um ${yCC}um ${xCC}um ${yCC}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w 16 l 16
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w 24 l 24
 select cell XCC
 lassign [box values] x1 y1 x2 y2
 move e [format %.3f [expr {$xCC - ($x1 + $x2) * 0.0025}]]um
@@ -232,15 +239,16 @@ set rM [ry MNM1a]
 set rK [ry MNC1a]
 set rP1 [ry MPD1]
 set rP2 [ry MPBN]
-set rP3 [ry MPC1]
-m1h $rC 0.1 47.45 0.15
+set rP3 [ry MPC1a]
+m1h $rC 0.1 49.1 0.15
 m1h $rP1 0.2 47.3 0.15
 m1h $rP2 0.2 47.3 0.15
-m1h $rP3 6.7 15.2 0.15
-m1h $rM 16.7 28.8 0.15
-m1h $rK 16.7 28.3 0.15
+m1h $rP3 6.7 [expr {[cx MPC1b] + 1.4}] 0.15
+m1h $rP3 [expr {[cx MPC1c] - 1.4}] [expr {[cx MPC1d] + 1.4}] 0.15
+m1h $rM [expr {$xM - 1.325}] [expr {$xM + 10.775}] 0.15
+m1h $rK [expr {$xM - 1.325}] [expr {$xM + 10.275}] 0.15
 
-foreach name {MNBP MNTa MNTb MNTc MNTd MNTe MNB MNBT} { patch $name r $rC }
+foreach name {MNBP MNTa MNTb MNTc MNTd MNTe MNTf MNB MNBT} { patch $name r $rC }
 foreach k $cols { patch MNM$k r $rM }
 foreach name $row1 { patch $name r $rP1 }
 foreach name [lrange $row2 1 end] { patch $name l $rP2 }
@@ -248,7 +256,7 @@ patch MPBN r $rP2
 patch DUMP r $rP2
 patch MPBT l [ry MPBT]
 
-# avdd: row 1 to row 2 at both ends, MPBT and the cascode row up to row 2
+# avdd: row 1 to row 2 at both ends, MPBT and both cascode groups up to row 2
 foreach x [list [cx MPD1] [cx MPD2]] {
   v1 $x $rP1
   v1 $x $rP2
@@ -259,18 +267,21 @@ set y [expr {[lindex [diff MPBT] 1] - 0.2}]
 v1s $x $y
 v1 $x $rP2
 m2 $x $y $rP2
-set x [cx MPBD]
-v1 $x $rP3
-v1 $x $rP2
-m2 $x $rP3 $rP2
+foreach x [list [cx MPBD] [cx MPC1d]] {
+  v1 $x $rP3
+  v1 $x $rP2
+  m2 $x $rP3 $rP2
+}
 
-# avss: mirror rails down to band C through MNTa's source stripe; the CC bottom plate
-# through a stack and the plate's own met4 strip at its right-hand edge
-set x [sdx MNTa r]
+# avss: mirror rails down to band C through MNTe's source stripe, which falls in the
+# gap between the mirror's second and third columns; the CC bottom plate through a stack
+# and the plate's own met4 strip at its right-hand edge
+set x [sdx MNTe r]
 foreach y [list $rC $rM $rK] { v1 $x $y }
 m2 $x $rC $rK
-stack 47.2 $rC
-m4 47.2 $rC [expr {$yCC - 7.8}]
+set xS [expr {$xCC + 12.61}]
+stack $xS $rC
+m4 $xS $rC [expr {$yCC - 11.8}]
 
 # ---- ibp: gate lines of both unit rows, jumpers between them, MPD1 and MPD2 as diodes
 # DUMP keeps row 2's last unit alike for its neighbours; every terminal of it is on avdd.
@@ -294,24 +305,27 @@ foreach row [list $row1 $row2] side {l r} {
 }
 m3 $tF1 [tcl::mathfunc::min {*}$xs(1)] [tcl::mathfunc::max {*}$xs(1)]
 m3 $tF2 [tcl::mathfunc::min {*}$xs(2)] [tcl::mathfunc::max {*}$xs(2)]
-foreach {name t tc} [list MPC1 $tF1 $tF1c MPC2 $tF2 $tF2c] {
+# MPC1a and MPC2a carry f1 and f2 up to band A; the other pieces only reach the lower trunks
+foreach {name t tc} [list MPC1a $tF1 $tF1c MPC2a $tF2 $tF2c] {
   set x [sdx $name l]
   v1s $x [expr {[lindex [diff $name] 1] - 0.2}]
   m2 $x $tc $t
   via via2 $x $t
   via via2 $x $tc
 }
+foreach name {MPC1b MPC1c MPC1d} { tap $name l $tF1c }
+foreach name {MPC2b MPC2c MPC2d} { tap $name l $tF2c }
 tap MN1a l $tF1c
 tap MN1b l $tF1c
 tap MN2a l $tF2c
 tap MN2b l $tF2c
-m3 $tF1c [sdx MN1a l] [sdx MPC1 l]
-m3 $tF2c [sdx MN2a l] [sdx MPC2 l]
+m3 $tF1c [sdx MN1a l] [sdx MPC1d l]
+m3 $tF2c [sdx MN2a l] [sdx MPC2d l]
 
 # ---- tail
 foreach name {MN1a MN2a MN2b MN1b} { tap $name r $tTail }
-foreach name {MNTa MNTb MNTc MNTd MNTe} { tap $name l $tTail }
-m3 $tTail [sdx MN1a r] [sdx MNTe l]
+foreach name {MNTa MNTb MNTc MNTd MNTe MNTf} { tap $name l $tTail }
+m3 $tTail [sdx MN1a r] [sdx MNTf l]
 
 # ---- inputs
 gtap MN1a $tInp
@@ -345,13 +359,16 @@ v1 $x [gy MNC1a]
 m2 $x [gy MNC1a] $tVbnc
 via via2 $x $tVbnc
 
-# ---- vbpc: cascode gate line, MPBD as the diode over MPBT, MNBP's drain
-m1h [gy MPC1] [expr {[cx MPBT] - 0.9}] [expr {[cx MPC2] + 0.9}]
+# ---- vbpc: cascode gate lines, MPBD as the diode over MPBT, MNBP's drain; the right
+# group's gate line comes down to the trunk
+m1h [gy MPC1a] [expr {[cx MPBT] - 0.9}] [expr {[cx MPC1b] + 0.9}]
+m1h [gy MPC1c] [expr {[cx MPC1c] - 0.9}] [expr {[cx MPC1d] + 0.9}]
+gtap MPC1c $tVbpc
 patch MPBD r [gy MPBD]
 m1h [expr {[lindex [diff MPBT] 0] + 0.45}] [expr {[sdx MPBT r] - 0.115}] [expr {[sdx MPBD l] + 0.115}] 0.15
 gtap MPBT $tVbpc
 tap MNBP l $tVbpc
-m3 $tVbpc [cx MPBT] [sdx MNBP l]
+m3 $tVbpc [cx MPBT] [cx MPC1c]
 
 # ---- mirror: s1, s2 between the rows, m and out above
 m1h [gy MNM1a] [expr {[cx MNM1a] - 0.5}] [expr {[cx MNM1b] + 0.5}]
@@ -366,20 +383,21 @@ foreach k $cols {
 }
 m3 $tS1 [sdx MNM1a l] [sdx MNM1b l]
 m3 $tS2 [sdx MNM2a l] [sdx MNM2b l]
-tap MPC1 r $tM
-tap MPC2 r $tOut
-m3 $tM [sdx MPC1 r] [sdx MNC1b r]
+foreach name {MPC1a MPC1b MPC1c MPC1d} { tap $name r $tM }
+foreach name {MPC2a MPC2b MPC2c MPC2d} { tap $name r $tOut }
+m3 $tM [sdx MPC1a r] [sdx MPC1d r]
 set x [expr {([cx MNC1a] + [cx MNC2a]) / 2.0}]
 v1 $x [gy MNM1a]
 m2 $x [gy MNM1a] $tM
 via via2 $x $tM
-set x [expr {[sdx MNC1b r] + 0.3}]
-m3 $tOut [sdx MPC2 r] $x
+# out: up to CC's top plate in met4, over the lower unit row
+m3 $tOut [sdx MPC2a r] [sdx MPC2d r]
+set x [expr {$xCC - 6.0}]
 via via3 $x $tOut
-rect metal4 [expr {$x - 0.2}] [expr {$tOut - 0.2}] [expr {$xCC - 8.0}] [expr {$tOut + 0.2}]
+m4 $x $tOut [expr {$yCC - 11.0}]
 
 # ---- ports
-pin avdd metal1 10.0 [expr {$yP1 + 4.655}] 1
+pin avdd metal1 10.0 $rP1 1
 pin avss metal1 10.0 0.21 2
 pin inp metal3 [cx MN1a] $tInp 3
 pin inn metal3 [cx MN2a] $tInn 4
@@ -397,6 +415,8 @@ set groups {
   mirror_b {MNM2a MNM2b}
   cascode_a {MNC1a MNC1b}
   cascode_b {MNC2a MNC2b}
+  pcascode_a {MPC1a MPC1b MPC1c MPC1d}
+  pcascode_b {MPC2a MPC2b MPC2c MPC2d}
 }
 set units [open ota.units.txt w]
 puts $units "# group device x_um y_um"

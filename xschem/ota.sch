@@ -83,12 +83,12 @@ C {lab_wire.sym} 1140 -280 0 0 {name=l14 lab=tail}
 C {lab_wire.sym} 1020 -100 0 0 {name=l15 lab=m}
 C {lab_wire.sym} 960 60 3 0 {name=l16 lab=s1}
 C {lab_wire.sym} 1440 60 3 0 {name=l17 lab=s2}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 120 -600 0 1 {name=MPD[1..2] L=2 W=8 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 120 -600 0 1 {name=MPD[1..2] L=2 W=16 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 240 -600 0 0 {name=MPBN L=2 W=8 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 240 -600 0 0 {name=MPBN L=2 W=16 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -103,7 +103,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 420 -600 0 0 {name=MPBT L=2 W=1 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 420 -600 0 0 {name=MPBT L=2 W=2.5 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -123,22 +123,22 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 940 -600 0 0 {name=MPF1a,MPF1b,MPF1c,MPF1d,MPF1e,MPF1f,MPF1g,MPF1h,MPF1i,MPF1j L=2 W=8 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 940 -600 0 0 {name=MPF1a,MPF1b,MPF1c,MPF1d,MPF1e,MPF1f,MPF1g,MPF1h,MPF1i,MPF1j L=2 W=16 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -600 0 1 {name=MPF2a,MPF2b,MPF2c,MPF2d,MPF2e,MPF2f,MPF2g,MPF2h,MPF2i,MPF2j L=2 W=8 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -600 0 1 {name=MPF2a,MPF2b,MPF2c,MPF2d,MPF2e,MPF2f,MPF2g,MPF2h,MPF2i,MPF2j L=2 W=16 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 940 -440 0 0 {name=MPC1 L=1 W=10 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 940 -440 0 0 {name=MPC1 L=1 W=40 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -440 0 1 {name=MPC2 L=1 W=10 nf=1 mult=1 body=avdd
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -440 0 1 {name=MPC2 L=1 W=40 nf=1 mult=1 body=avdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -153,7 +153,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 -200 0 0 {name=MNTa,MNTb,MNTc,MNTd,MNTe L=1 W=3 nf=1 mult=1 body=avss
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 -200 0 0 {name=MNTa,MNTb,MNTc,MNTd,MNTe,MNTf L=1 W=3 nf=1 mult=1 body=avss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -178,23 +178,27 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -30 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {MPF1a-j, MPF2a-j: folding sources, 10 lvt units 8/2 a side (25 uA).
-L = 2 for output resistance (gain). Vds about 0.3 V, vdsat 0.16 V.} 1900 -640 0 0 0.2 0.2 {}
-T {MPC1, MPC2: lvt cascodes 10/1 at 12.5 uA,
-gm/gds near 75, vdsat 0.15 V} 1900 -470 0 0 0.2 0.2 {}
-T {MN1, MN2: lvt pair 20/0.5, 12.5 uA each near weak inversion,
-gm about 0.27 mS. Sources near 0.33 V at vref 0.9 V.} 1900 -370 0 0 0.2 0.2 {}
-T {MNTa-e: tail, 5 units 3/1 of 5 uA (25 uA).
-Vdsat 0.11 V against Vds 0.28 V at ss -40 C.} 1900 -230 0 0 0.2 0.2 {}
-T {CC: MIM 16 x 16 um, about 0.52 pF. Holds 60 deg in test mode
-and reset (beta near 1, 0.3 pF at inn).} 1900 -120 0 0 0.2 0.2 {}
-T {MNC1, MNC2: cascodes 4/0.5 at 12.5 uA} 1900 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -30 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {MPF1a-j, MPF2a-j: folding sources, 10 lvt units 16/2 a side (25 uA).
+L = 2 for output resistance (gain). W = 16 for a vdsat of 0.145 V at ff 85 C
+(0.19 V at 8/2), which the upper swing at 1.62 V needs.} 1900 -640 0 0 0.2 0.2 {}
+T {MPC1, MPC2: lvt cascodes 40/1 at 10 uA, drawn as four 10/1 pieces.
+Vdsat 0.12 V at ff 85 C (0.23 V at 10/1): it sets the upper swing edge.} 1900 -470 0 0 0.2 0.2 {}
+T {MN1, MN2: lvt pair 20/0.5, 15 uA each near weak inversion,
+gm about 0.32 mS. Sources near 0.33 V at vref 0.9 V.} 1900 -370 0 0 0.2 0.2 {}
+T {MNTa-f: tail, 6 units 3/1 of 5 uA (30 uA), 5 uA over each folding source.
+The cascodes keep 10 uA (16 uA while the OTA sources 12 uA), which buys upper swing.
+The OTA can still source or sink 2 x 25 - 30 = 20 uA.} 1900 -230 0 0 0.2 0.2 {}
+T {CC: MIM 24 x 24 um, about 1.17 pF. Holds 60 deg in test mode
+and reset (beta near 1, 0.3 pF at inn) against the wider
+folding units' drain capacitance.} 1900 -120 0 0 0.2 0.2 {}
+T {MNC1, MNC2: cascodes 4/0.5 at 10 uA} 1900 -10 0 0 0.2 0.2 {}
 T {MNM1, MNM2: mirror 4/1, gates on m (wide swing).
 Vds about 0.28 V, vdsat 0.12 V.} 1900 100 0 0 0.2 0.2 {}
-T {MPD1, MPD2: ibp diode, 2 lvt units 8/2 of 2.5 uA. lvt keeps Vsg near 0.8 V at ss -40 C, so ibp stays above 0.5 V.
+T {MPD1, MPD2: ibp diode, 2 lvt units 16/2 of 2.5 uA. lvt keeps Vsg near 0.76 V at ss -40 C, so ibp stays above 0.5 V.
 MPBN: vbnc leg source, 1 unit (2.5 uA).
-MPBT: lvt 1/2 in triode, copies the folding sources' Vds (about 0.3 V). MPBD: vbpc diode 10/1, as the PMOS cascodes.
+MPBT: lvt 2.5/2 in triode under MPBD, the vbpc diode 10/1. With the 40/1 cascodes it holds the folding sources' Vsd at
+0.20 V at ss -40 C and 0.28 V at ff 85 C, 0.10 to 0.13 V over their vdsat. MPBT 1/2 would lift it to about 0.38 V and take the upper swing.
 MNBD: vbnc diode 1.5/0.5, near the NMOS cascodes' density. MNBT: 1/8 in triode, copies the mirror Vds (about 0.28 V).
 MNBP: vbpc leg sink 3/2, about 2.5 uA (half a unit by length, a bias leg and not a matched copy).
 MNB: ibn diode, 1 unit 3/1 (5 uA).} 40 280 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ set num_threads=1
 op
 echo "--- op, unity gain at vref 0.9 V"
 let idd_ua = -i(vdd)*1e6
-let i_tail_ua = 1e6*(@m.xo.xmnta.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntb.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntc.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntd.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmnte.msky130_fd_pr__nfet_01v8[id])
+let i_tail_ua = 1e6*(@m.xo.xmnta.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntb.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntc.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntd.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmnte.msky130_fd_pr__nfet_01v8[id] + @m.xo.xmntf.msky130_fd_pr__nfet_01v8[id])
 let i_in1_ua = 1e6*@m.xo.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_in2_ua = 1e6*@m.xo.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_fold1_ua = -1e6*(@m.xo.xmpf1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1h.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1i.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xmpf1j.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -56,7 +56,7 @@ print v(out) v(xo.tail) v(xo.f1) v(xo.f2) v(xo.m) v(xo.s1) v(xo.s2) v(xo.vbpc) v
 echo "--- swing (inverting, gain -1): incremental gain dvout/dvinn vs vout"
 foreach il 0 10u -10u 20u -20u
   alter iload dc = $il
-  dc vin 0.1 1.7 2m
+  dc vin -0.2 1.7 2m
   let dvo = deriv(v(out2))
   let dvi = deriv(v(inn2))
   let a = abs(dvo/dvi)
