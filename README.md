@@ -9,8 +9,10 @@ summing node or into a dump node held at the integrator's reference, so every cl
 the same charge. A test mode sources one eighth of full scale into the integrator, so that
 a tester can check the whole channel (count 30 to 34, pass flag) without a precision source.
 
-This is the first cut: every block is transistors (schematics), the whole channel converts
-at every corner, and no block is drawn yet.
+Every block is transistors. The OTA, the DAC and the test branch are drawn in Magic (one Tcl
+script a block, in layout/) and the channel is signed off on their extracted netlists; the
+comparator, the bias tree, Cint and the top level are schematic. The real-number model, the
+logic's sign-off benches and its OpenROAD flow are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -30,48 +32,29 @@ at every corner, and no block is drawn yet.
 
 | block | source | what it is |
 |---|---|---|
-| ota | xschem/ota.sch | single-ended folded cascode, nfet_01v8_lvt pair, lvt PMOS folding, NMOS wide-swing mirror, 0.52 pF MIM on out; 59 uA |
+| ota | xschem/ota.sch, layout/ota.tcl | single-ended folded cascode, nfet_01v8_lvt pair, lvt PMOS folding, NMOS wide-swing mirror, 1.17 pF MIM on out; @@OTAI@@ |
 | comparator | xschem/strongarm.sch, xschem/srlatch.sch, spice/comparator.spice | StrongARM (lvt pair), buffered NAND SR latch with clear |
-| dac | xschem/dac.sch | 1.25 uA units: nfet_01v8 4/16 over res_high_po 0.35 x 160 under an 8/2 cascode; master 8, output 7, fine cell 2 (64 fingers of 1/32 unit, offset-binary trim), test 1; lvt steering pair |
+| dac | xschem/dac.sch, layout/dac.tcl | 1.25 uA units: nfet_01v8 4/16 over res_high_po_0p35 160 um under an 8/2 cascode; master 8, output 7, fine cell 2 (64 fingers of 1/32 unit, offset-binary trim), test 1, in one common-centroid array with dummies; lvt steering pair |
 | bias | xschem/bias.sch | unit copies on vgn/vcn: sinks 5 uA (OTA) and 1.25 uA (test branch), sources 5 uA (OTA) through an lvt turnaround; 16 uA |
-| testbranch | xschem/testbranch.sch | pfet_01v8 13/13 cascoded mirror with an lvt follower level shift, lvt steering pair, release switch; 5 uA |
-| top | spice/alacount_analog.spice | the blocks, Cint, the reset T-switch, clr = rst or hold, estimated wire loads |
+| testbranch | xschem/testbranch.sch, layout/testbranch.tcl | pfet_01v8 13/13 cascoded mirror (cross-quad) with an lvt follower level shift compensated by a 3.4 pF MIM, lvt steering pair, release switch; 5 uA |
+| top | spice/alacount_analog.spice | the blocks, Cint, the reset T-switch, clr = rst or hold, estimated loads of the wires between blocks |
 | logic | rtl/alacount_logic.sv | reset sequence, 16 settling clocks, 256-clock windows, count, valid, pass (30 to 34 in test mode), ovr |
 
-Block detail, with each block's own bench figures: doc/blocks/. The datasheet:
-doc/datasheet.md. The design review table: doc/design_review.rst. Design failures: doc/design-notes.md.
+Block detail, with each block's own bench figures and its layout: doc/blocks/. The
+datasheet: doc/datasheet.md. The design review table: doc/design_review.rst. Design
+failures: doc/design-notes.md. Recorded runs: doc/runs/.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn or extracted yet), simulated
-in ngspice with junction areas and the top's estimated wire loads, the logic in Icarus
-through d_cosim. Run: `signoff run signoff/alacount.toml` of 2026-12-20 (CI's command, `.ci/run` on a clean
-clone, about 20 minutes on 8 cores),
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V,
-85 C, low R and C).
-
-| row | limit | tt | ss_cold | ff_hot | view, run |
-|---|---|---|---|---|---|
-| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / -1 / 0 / -0.4 | +0.2 / 0 / 0 / -0.4 | +0.2 / -1 / +1 / -0.4 | schematic, conv |
-| function_tt (the same at tt) | within 4 | met | - | - | schematic, conv |
-| test mode: count / pass | 30 to 34 / 1 | 33 / 1 | 32 / 1 | 32 / 1 | schematic, test |
-| input error current | within 1 nA | +0.0014 nA | +0.0006 nA | -0.0011 nA | schematic, leak |
-| analog supply power (0.5 to 9 uA) | 310 uW at tt | 151.7 to 152.2 uW | (133.4 to 133.8) | (171.5 to 172.0) | schematic, conv |
-| phase margin, normal / test / reset | 60 deg | 105 / 70.7 / 70.4 | 94 / 73.3 / 72.8 | 96 / 68.7 / 68.5 | schematic, stab |
-| DAC full scale, sigma of 40 draws | 0.5% (stretch 0.25%) | 0.146% (mean 100.01%) | - | - | schematic, match (the row asks extracted: layout pending) |
-| test ratio error, mean +- 3 sigma of 40 draws | within 3% | -1.61 to +2.05% | - | - | schematic, match (the row asks extracted: layout pending) |
-| dark_start (the project's row): first window after a dark period, 0.5 uA | within 4 | +0.2 | -0.8 | +0.2 | schematic, dark |
-| INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (model) |
-| model against transistors | within 2 counts | not built | | | pending (model) |
-| logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built as signoff benches | | | pending; tests/test_logic.py runs the logic's own bench |
+@@RESULTS@@
 
 What is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Commands
 
 This project needs `signoff`, the project's sign-off tool (on this machine's PATH), with
-ngspice, xschem, Icarus Verilog and the sky130A kit under $PDK_ROOT, and Python 3 with numpy,
-scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+ngspice, xschem, Magic, Icarus Verilog and the sky130A kit under $PDK_ROOT, and Python 3 with
+numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the whole channel at 5 uA at the typical corner (prints the count and writes
@@ -79,10 +62,12 @@ doc/plots/demo_5u.png of vout and the bits; about 3 minutes):
 
     make demo
 
-The tests, as CI runs them (netlists, logic, pytest, then `signoff run` and the pending list;
-about 20 minutes on 8 cores):
+The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
+configuration in signoff/ and the pending list; @@CITIME@@ on 8 cores):
 
     make check
 
-Other targets: `make help` (trim sweep, over-range recovery, the test leg's spare at each
-corner).
+Other targets (`make help`): `make layout` (GDS and centroids of the drawn blocks),
+`make block BENCH=ota_ac CORNER=ss_cold` (one block bench at one corner), and the recorded
+runs `make trim`, `make spare`, `make overrange`, `make gradient` and `make crossings`,
+whose results are committed in doc/runs/.
