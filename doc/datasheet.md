@@ -57,8 +57,8 @@ in "Corners and crossings" below.
 
 ![vout and the bits at 5 uA](plots/demo_5u.png)
 
-*vout (top) and q (bottom) at 5 uA, tt: `make demo` (the conv bench through signoff sim,
-@@DEMOVIEW@@), plotted by meas/plot_conv.py.*
+*vout (top) and q (bottom) at 5 uA, tt: `make demo` (the conv bench through signoff sim;
+schematic: the plot was made on the first cut and has not been re-run on the extracted core), plotted by meas/plot_conv.py.*
 
 ![conversion error against input](plots/conversion.png)
 
@@ -70,10 +70,10 @@ signoff run, plotted by meas/plot_values.py (`make plots`).*
 | block | size | area | DRC / LVS | own rows on the extracted block (tt / ss_cold / ff_hot) | run |
 |---|---|---|---|---|---|
 | dac | 146.9 x 113.5 um | 16,724 um2 | 0 / match | full scale at code 8: 99.999 / 99.909 / 100.008% (99 to 101) | signoff run, dac |
-| ota | @@OTASIZE@@ | @@OTAAREA@@ | 0 / match | @@OTAROWS@@ | signoff run, ota |
+| ota | 49.4 x 72.9 um | 3,592 um2 | 0 / match | swing while sourcing 12 uA, upper edge: 1.461 / 1.335 / 1.593 V (1.2 min); while sinking 12 uA, lower edge: 0.332 / 0.278 / 0.377 V (0.55 max); DC gain 65.1 / 63.5 / 65.9 dB (60 min); at ff, 85 C, 1.62 V: 1.233 V, 0.375 V, 63.8 dB | signoff run, ota |
 | testbranch | 59.8 x 52.3 um | 3,123 um2 | 0 / match | test current into sum: 1.25022 / 1.24984 / 1.25034 uA (1.20 to 1.30) | signoff run, testbranch |
 
-The drawn core takes about @@COREAREA@@ um2 of the plan's 200 x 200 um; Cint (50 x 50 um) sits
+The drawn core takes about 23,400 um2 of the plan's 200 x 200 um; Cint (50 x 50 um) sits
 beside it. The planted layout fault, one dummy unit's drain left on the DAC's output net, is
 caught by LVS (signoff run, dac: faults passed).
 
@@ -136,7 +136,10 @@ current; the plan budgets 150 mV at ss_cold).
 | OTA supply current | 58.59 uA | 56.88 uA | 59.98 uA |
 | test leg spare | 679 mV | 459 mV | 904 mV |
 
-@@SPARENOTE@@
+These figures were taken on the OTA before its fast-and-hot fix (see "Corners and crossings"),
+which raised its tail to 30 uA and widened its folding sources and cascodes; the DAC and test
+branch figures do not depend on it. The OTA's bias currents and supply current as it now
+stands are in the match bench's print of the signoff run.
 
 ## Over range (make overrange)
 
@@ -168,8 +171,12 @@ the channel (extracted core) at each crossing (doc/runs/crossings.txt): ff_hot_l
 | ff_hot_rchigh | +0.2 / -0.4 | 32 / 1 | -0.0053 nA | 67.4 deg | 73.8 deg |
 
 The comparator decided every case of its range bench right at each crossing (0.55 to 1.25 V
-on either input, 0.55 to 1.39 ns), the DAC's full scale stayed within 99.92 to 100.00% of
-10 uA, and the test branch started to 1.25 uA at each. @@OTACROSS@@
+on either input; its slowest decision 0.55 to 1.39 ns), the DAC's full scale stayed within 99.92 to 100.00% of
+10 uA, and the test branch started to 1.25 uA at each. At ff, 85 C and 1.62 V the first OTA's upper swing edge fell to 1.075 V
+while sourcing 12 uA and its gain to 58.1 dB; its folding sources and cascodes were widened
+and its tail raised to 30 uA, and the drawn OTA now meets both there (1.233 V, 63.8 dB, rows
+of signoff/ota.toml). The crossings record above was taken before that fix, on the first
+OTA: the channel's rows held there with it.
 
 ## Blocks (block benches; detail in doc/blocks/)
 
@@ -185,4 +192,14 @@ on either input, 0.55 to 1.39 ns), the DAC's full scale stayed within 99.92 to 1
 ## Open items
 
 What is not met or not built stands in signoff/pending, which CI prints. Today:
-@@PENDING@@
+- the real-number model, and with it the rows inl and agreement, the on-event row, the
+  comparator's 40-draw offset bench, the noise estimate and the planted model fault;
+- the logic's command benches (logic_bench, logic_reset) and its planted fault;
+- the logic's OpenROAD flow (flow_violations, flow_setup, flow_hold);
+- the planted steering fault, which is patched into the test branch's schematic only and so
+  no longer reaches the channel, which simulates the drawn test branch.
+
+Not run: .noise (no noise estimate yet), mismatch at corners other than tt, the
+comparator's Monte Carlo, the block benches on the extracted layouts other than each drawn
+block's own rows, the recorded runs (trim, spare, over range, crossings) on the OTA as it now
+stands, and the sf/fs corners.

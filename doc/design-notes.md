@@ -114,3 +114,22 @@ section says it is about a layout.
   mirror's 4 um devices are drawn as 2 um halves for the common centroid, and a 2 um device
   falls in another model bin. The schematic with the same halves gives the extracted figure,
   so nothing was changed; every row still holds.
+
+## Sign-off and benches
+
+- The planted steering fault no longer failed input_error once the test branch was drawn.
+  Cause: the patch swaps the gates in the schematic, and the channel simulates the test
+  branch's extracted layout, which the patch does not touch. Not fixed yet: the slip must go
+  into layout/testbranch.tcl as well, where MSd sits on the gate line between MSs and the tm
+  inverter; it stays open in signoff/pending.
+- Block benches ran for minutes through `signoff sim` where a plain ngspice run takes
+  seconds (ota_op: 11 min against 8 s at ss_cold). Cause: the sign-off's ngspice setup
+  selects the HSPICE compatibility mode, in which the 1 Gohm DC sweeps step gmin at every
+  point. Not changed: the block benches run outside CI; benches/blocks.toml keeps ngspice's
+  default tolerances for them.
+- Two of the twelve conv runs of one CI run printed no count: the logic's valid never rose,
+  while q toggled as in every other run. Rerun alone in the same clone, both gave their
+  counts (128 and 230). The cause was not found; the two failing runs started together with
+  six others while the machine carried two more simulations.
+- Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
+  which the clock and comparator edges still break up; a conv run takes about a third less.
