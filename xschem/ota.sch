@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {ota: folded-cascode integrator OTA} 40 -1000 0 0 0.5 0.5 {}
-T {By design: tail 25 uA (5 units of ibn), folding sources 25 uA each (10 units of ibp / 2), cascode branches 12.5 uA,
+T {By design: tail 30 uA (6 units of ibn), folding sources 25 uA each (10 units of ibp / 2), cascode branches 10 uA,
 vbpc and vbnc legs 2.5 uA each, ibp diode 5 uA, so 60 uA from avdd (less in fact, from channel-length modulation).
-Measured at tt (benches/blocks/ota_op.sp): tail 23.8, folding 23.9 each, cascode branches 12.0, vbpc leg 3.3,
-vbnc leg 2.5, avdd 58.6 uA. Not self-biased: every current is a copy of ibp (sunk by the bias block) or ibn
+The tail flows through the folding sources and adds nothing to the supply current.
+Measured at tt (benches/blocks/ota_op.sp): tail 28.6, folding 23.9 each, cascode branches 9.6, vbpc leg 3.3,
+vbnc leg 2.5, avdd 58.7 uA. Not self-biased: every current is a copy of ibp (sunk by the bias block) or ibn
 (sourced by it). Bodies: NMOS on avss, PMOS on avdd.} 40 -940 0 0 0.25 0.25 {}
 N 100 -700 1740 -700 {lab=avdd}
 N 100 -630 100 -700 {lab=avdd}
@@ -185,7 +186,7 @@ L = 2 for output resistance (gain). W = 16 for a vdsat of 0.145 V at ff 85 C
 T {MPC1, MPC2: lvt cascodes 40/1 at 10 uA, drawn as four 10/1 pieces.
 Vdsat 0.12 V at ff 85 C (0.23 V at 10/1): it sets the upper swing edge.} 1900 -470 0 0 0.2 0.2 {}
 T {MN1, MN2: lvt pair 20/0.5, 15 uA each near weak inversion,
-gm about 0.32 mS. Sources near 0.33 V at vref 0.9 V.} 1900 -370 0 0 0.2 0.2 {}
+gm about 0.30 mS. Sources near 0.34 V at vref 0.9 V.} 1900 -370 0 0 0.2 0.2 {}
 T {MNTa-f: tail, 6 units 3/1 of 5 uA (30 uA), 5 uA over each folding source.
 The cascodes keep 10 uA (16 uA while the OTA sources 12 uA), which buys upper swing.
 The OTA can still source or sink 2 x 25 - 30 = 20 uA.} 1900 -230 0 0 0.2 0.2 {}

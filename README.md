@@ -30,7 +30,7 @@ at every corner, and no block is drawn yet.
 
 | block | source | what it is |
 |---|---|---|
-| ota | xschem/ota.sch | single-ended folded cascode, nfet_01v8_lvt pair, lvt PMOS folding, NMOS wide-swing mirror, 0.52 pF MIM on out; 59 uA |
+| ota | xschem/ota.sch | single-ended folded cascode, nfet_01v8_lvt pair, lvt PMOS folding, NMOS wide-swing mirror, 1.17 pF MIM on out; 59 uA |
 | comparator | xschem/strongarm.sch, xschem/srlatch.sch, spice/comparator.spice | StrongARM (lvt pair), buffered NAND SR latch with clear |
 | dac | xschem/dac.sch | 1.25 uA units: nfet_01v8 4/16 over res_high_po 0.35 x 160 under an 8/2 cascode; master 8, output 7, fine cell 2 (64 fingers of 1/32 unit, offset-binary trim), test 1; lvt steering pair |
 | bias | xschem/bias.sch | unit copies on vgn/vcn: sinks 5 uA (OTA) and 1.25 uA (test branch), sources 5 uA (OTA) through an lvt turnaround; 16 uA |

@@ -116,9 +116,9 @@ an over-range right can pulse rst_n or toggle tm_req, which clears it at once.
 
 | block | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| OTA | open-loop gain | 62.5 dB | 63.5 dB | 64.0 dB |
-| OTA | supply current | 56.9 uA | 58.6 uA | 59.9 uA |
-| OTA | output swing (gain above 40 dB), 10 uA each way | 0.29 to 1.23 V | 0.34 to 1.34 V | 0.39 to 1.45 V |
+| OTA | open-loop gain | 63.9 dB | 65.4 dB | 66.3 dB |
+| OTA | supply current | 56.5 uA | 58.7 uA | 60.3 uA |
+| OTA | output swing (gain above 40 dB), 10 uA each way | 0.26 to 1.34 V | 0.32 to 1.47 V | 0.36 to 1.60 V |
 | comparator | decision at 1 mV, q rise / fall (limit 5 ns at ss_cold) | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns |
 | comparator | kickback on vref / vout (limit 10 mV) | 1.96 / 0.69 mV | 2.02 / 0.74 mV | 1.94 / 0.79 mV |
 | comparator | average current at 10 MHz (limit 15 uA) | 1.26 uA | 1.45 uA | 2.32 uA |
@@ -130,8 +130,9 @@ an over-range right can pulse rst_n or toggle tm_req, which clears it at once.
 
 - Not drawn: no layout, so no extracted figure; test_ratio and dac_sigma ask for an extracted
   layout and are met on the schematic only.
-- The OTA sources 20 uA at ss_cold only up to 1.02 V (the plan asks 1.2 V); in the loop it
-  sources and sinks 10 uA, where the swing is met. It leaves about 20 mV unsettled 100 ns
+- The OTA's output current is limited to 20 uA each way (2 x 25 uA folding less the 30 uA
+  tail); in the loop it sources and sinks at most 12 uA, where the swing is met at every
+  corner and at ff, 85 C, 1.62 V. It leaves about 18 mV unsettled 100 ns
   after a DAC pulse in normal mode (charge is not lost; the conversion rows hold).
 - At 5 uA the loop runs a limit cycle of three clocks up and three down (vout 0.78 to
   1.0 V, `make demo`) rather than alternating bits: the OTA's settling (about 60 ns in normal

@@ -24,6 +24,17 @@ section says it is about a layout.
   load put the crossover at 90 MHz, near the folding poles. Fix: a 0.52 pF MIM on out.
 - 20 uA sinking was impossible with 22 uA folding current. Fix: tail 25 uA, folding 25 uA.
   Sourcing 20 uA at ss is still short (see the datasheet's open items).
+- At ff, 85 C and 1.62 V the extracted OTA's upper 40 dB edge while sourcing 12 uA was
+  1.075 V (row 1.2 V) and its gain 58.1 dB (row 60). Cause: hot, the 8/2 folding sources
+  (vdsat 0.19 V) and the 10/1 cascodes carrying 18.5 uA (vdsat 0.28 V) took 0.55 V off the
+  top, so the cascode left saturation near 1.1 V, and at 0.9 V its Vsd of 0.43 V cost gain.
+  A wider triode device alone only moved the folding sources into their knee (gain 52 dB).
+  Fix: folding units 16/2, cascodes 40/1, the tail raised to 30 uA so that the cascodes
+  carry 10 uA (16 uA while sourcing 12 uA), MPBT 2.5/2 to hold the folding Vsd near 0.1 V
+  over vdsat, and CC 1.17 pF to give back the phase margin that the larger folding node
+  took. On the extracted cell the edge there is now 1.233 V and the gain 63.8 dB, the
+  worst phase margin of the channel's loops 66.4 deg (63.4 before), and the supply current
+  is unchanged (60.3 uA at ff_hot). The output current limit drops to 20 uA each way.
 
 ## Comparator (xschem/strongarm.sch, srlatch.sch)
 

@@ -2,7 +2,7 @@
 
 Single-ended folded-cascode OTA for the Alacount integrator. It has an nfet_01v8_lvt input
 pair, lvt PMOS folding sources and cascodes, an NMOS wide-swing cascoded mirror at the
-output, and a 0.52 pF MIM capacitor on the output for compensation. Every bias is a mirror
+output, and a 1.17 pF MIM capacitor on the output for compensation. Every bias is a mirror
 copy of the two 5 uA currents from the bias block. The cell has no ideal source, and it
 has no self-biased loop, so it needs no start-up circuit.
 
@@ -13,19 +13,19 @@ device, and `xschem/ota.sym`. The netlist is built by `make build/netlist/ota.sp
 
 | port | dir | DC level / current (tt, 1.8 V, 27 C unless stated) |
 |---|---|---|
-| avdd | supply | 1.62 to 1.98 V. The OTA draws 56.9 / 58.6 / 59.9 uA (ss / tt / ff), including the ibp diode current. |
+| avdd | supply | 1.62 to 1.98 V. The OTA draws 56.5 / 58.7 / 60.3 uA (ss / tt / ff), including the ibp diode current, and 60.1 uA at ff, 85 C, 1.62 V. |
 | avss | supply | 0 V |
 | inp | in | vref 0.9 V (from the bench through 100 ohm). Gate only. |
 | inn | in | sum, held at vref by the loop. Gate only. |
 | out | out | vout, 0.55 to 1.2 V in use. It drives Cint's bottom plate and the comparator. |
-| ibp | bias | The bias block sinks 5 uA from the OTA's lvt PMOS diode. The pin sits at 0.81 / 1.18 / 1.54 V (ss / tt / ff). |
+| ibp | bias | The bias block sinks 5 uA from the OTA's lvt PMOS diode. The pin sits at 0.86 / 1.24 / 1.60 V (ss / tt / ff). |
 | ibn | bias | The bias block sources 5 uA into the OTA's NMOS diode. The pin sits at 0.74 / 0.69 / 0.65 V (ss / tt / ff). |
 
 ## Branch currents (review item R5)
 
-Design ratios: the tail is 5 NMOS units of 5 uA (25 uA). Each folding source is 10 lvt
+Design ratios: the tail is 6 NMOS units of 5 uA (30 uA). Each folding source is 10 lvt
 PMOS units of 2.5 uA (25 uA). Each cascode branch is folding minus half the tail
-(12.5 uA). The vbpc leg is an NMOS 3/2 (about 2.5 uA). The vbnc leg is 1 PMOS unit
+(10 uA). The vbpc leg is an NMOS 3/2 (about 2.5 uA). The vbnc leg is 1 PMOS unit
 (2.5 uA). The ibp diode is 2 PMOS units (5 uA).
 
 The table gives the measured values, unity-gain follower at 0.9 V, from
@@ -34,22 +34,25 @@ whole-channel check.
 
 | branch | ss 1.62 V -40 C | tt 1.8 V 27 C | ff 1.98 V 85 C |
 |---|---|---|---|
-| tail (MNTa-e) | 23.3 uA | 23.8 uA | 24.2 uA |
-| input device, each | 11.7 | 11.9 | 12.1 |
-| folding source, each (MPF1*, MPF2*) | 23.2 | 23.9 | 24.4 |
-| cascode branch, each (MPC1/2, MNC1/2) | 11.5 | 12.0 | 12.3 |
-| vbpc leg (MNBP) | 3.2 | 3.3 | 3.4 |
-| vbnc leg (MPBN) | 2.45 | 2.53 | 2.59 |
-| total from avdd | 56.9 | 58.6 | 59.9 |
+| tail (MNTa-f) | 28.0 uA | 28.6 uA | 29.0 uA |
+| input device, each | 14.0 | 14.3 | 14.5 |
+| folding source, each (MPF1*, MPF2*) | 22.9 | 23.9 | 24.6 |
+| cascode branch, each (MPC1/2, MNC1/2) | 8.9 | 9.6 | 10.1 |
+| vbpc leg (MNBP) | 3.2 | 3.3 | 3.5 |
+| vbnc leg (MPBN) | 2.45 | 2.55 | 2.63 |
+| total from avdd | 56.5 | 58.7 | 60.3 |
+| folding sources' Vsd (vds_fold_v) | 0.197 V | 0.243 V | 0.284 V |
 
-The folding sources sit 5 to 8% below their 5x ratio. The cause is channel-length
-modulation: the ibp diode has Vsd 0.6 to 0.8 V and the sources have 0.22 to 0.3 V.
+The folding sources sit 2 to 8% below their 5x ratio. The cause is channel-length
+modulation: the ibp diode has Vsd 0.38 to 0.76 V and the sources have 0.20 to 0.28 V. At
+ff, 85 C and 1.62 V the OTA draws 60.1 uA and the folding sources' Vsd is 0.276 V, 0.13 V
+over their vdsat of 0.145 V.
 
 ## Measured figures
 
-All figures come from the schematic, with the MOS corners from the .lib and res/cap
-corners nominal. Each bench is run at a corner by replacing its `.lib` corner,
-`.param vdd` and `.temp`.
+All figures in this section come from the schematic, each bench run by `make block
+BENCH=NAME CORNER=CORNER` (signoff sim with benches/blocks.toml) at the corners of
+benches/corners.toml.
 
 ### `benches/blocks/ota_ac.sp` (AC)
 
@@ -60,14 +63,30 @@ and 0.3 pF at sum. The bench loads vout with the comparator gate (nfet 4/0.5) an
 
 | figure | ss 1.62 V -40 C | tt 1.8 V 27 C | ff 1.98 V 85 C |
 |---|---|---|---|
-| open-loop gain at 10 Hz | 62.5 dB | 63.5 dB | 64.0 dB |
-| GBW, 3.43 pF load (normal-mode effective load) | 10.7 MHz | 9.5 MHz | 8.6 MHz |
-| pm_deg normal / unity-gain frequency | 103.9 deg / 3.6 MHz | 93.0 / 3.1 MHz | 91.6 / 2.8 MHz |
-| pm_deg test / unity-gain frequency | 77.9 / 41 MHz | 77.3 / 37 MHz | 77.3 / 33 MHz |
-| pm_deg reset / unity-gain frequency | 78.5 / 36 MHz | 77.4 / 32 MHz | 77.7 / 29 MHz |
+| open-loop gain at 10 Hz | 63.9 dB | 65.4 dB | 66.3 dB |
+| GBW, 3.43 pF load (normal-mode effective load) | 10.5 MHz | 9.7 MHz | 9.1 MHz |
+| pm_deg normal / unity-gain frequency | 102.7 deg / 3.6 MHz | 92.4 / 3.2 MHz | 91.0 / 2.9 MHz |
+| pm_deg test / unity-gain frequency | 79.0 / 27 MHz | 77.3 / 26 MHz | 76.1 / 25 MHz |
+| pm_deg reset / unity-gain frequency | 78.6 / 25 MHz | 76.4 / 24 MHz | 75.5 / 24 MHz |
 | release-switch Ron in the bench (lvt TG 8/16 um) | 1.26 kohm | 0.39 kohm | 0.27 kohm |
 
-All three loops keep at least 60 deg at every corner, with the least margin at 77 deg.
+All three loops keep at least 60 deg at every corner, with the least margin at 75.5 deg.
+The channel's own loop-gain bench, with the real switches and the extracted OTA, DAC and
+test branch, gives less (next table).
+
+The channel's stab bench (`benches/stab.sp`) with the OTA, DAC and test branch extracted,
+from `signoff sim signoff/alacount.toml stab --corner tt,ss_cold,ff_hot` and `signoff sim
+benches/crossings.toml stab --corner ff_hot_lowv,ss_hot_highv,ss_cold_rclow,ff_hot_rchigh`:
+
+| pm_deg | tt | ss_cold | ff_hot | ff_hot_lowv | ss_hot_highv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| normal | 101.8 | 92.7 | 93.5 | 110.5 | 96.9 | 89.5 | 93.5 |
+| test | 68.9 | 71.9 | 66.7 | 66.7 | 70.6 | 68.3 | 70.5 |
+| reset | 68.6 | 71.7 | 66.4 | 66.5 | 70.3 | 68.0 | 70.2 |
+
+The worst loop is reset at ff_hot, 66.4 deg against the row's 60 (63.4 deg with the
+previous sizes). The test and reset loops cross near 25 to 37 MHz, down from about 57 MHz,
+because CC is larger.
 
 ### `benches/blocks/ota_op.sp` (DC and transient)
 
@@ -75,17 +94,26 @@ The swing test uses an inverting gain of -1 with 1 Gohm bench resistors and a lo
 current at out. The swing edges are the output voltages where the incremental gain
 dvout/dvinn falls to 40 dB. The gain is also given at 0.55, 0.9 and 1.2 V.
 
-| load | ss edges (gain 0.55/0.9/1.2 V) | tt edges | ff edges |
-|---|---|---|---|
-| 0 | 0.25 to 1.26 V (63/62/48 dB) | 0.30 to 1.37 (63/63/57) | 0.33 to 1.49 (62/64/61) |
-| OTA sources 10 uA | 0.21 to 1.23 (61/59/44) | 0.25 to 1.34 (61/60/52) | 0.28 to 1.45 (61/61/57) |
-| OTA sinks 10 uA | 0.29 to 1.27 (60/62/49) | 0.34 to 1.38 (59/62/58) | 0.39 to 1.50 (58/62/61) |
-| OTA sources 20 uA | 0.26 to 1.02 (46/43/27) | 0.29 to 1.15 (48/46/37) | gain 49/48/43 dB; the edge measure failed (see below) |
-| OTA sinks 20 uA | 0.41 to 1.20 (45/49/40) | 0.46 to 1.31 (45/51/49) | 0.50 to 1.43 (43/51/52) |
+| load | ss edges (gain 0.55/0.9/1.2 V) | tt edges | ff edges | ff, 85 C, 1.62 V edges |
+|---|---|---|---|---|
+| 0 | 0.22 to 1.35 V (64/64/58 dB) | 0.26 to 1.48 (65/65/63) | 0.29 to 1.61 (65/66/65) | 0.29 to 1.25 (64/64/47) |
+| OTA sources 10 uA | 0.15 to 1.34 (63/62/56) | 0.18 to 1.47 (64/64/61) | 0.21 to 1.60 (65/65/63) | 0.21 to 1.24 (64/62/45) |
+| OTA sinks 10 uA | 0.26 to 1.34 (63/63/58) | 0.32 to 1.47 (63/64/63) | 0.36 to 1.60 (61/65/64) | 0.36 to 1.24 (61/63/45) |
+| OTA sources 20 uA | lower edge not found, to 1.17 (47/45/39) | 0.01 to 1.34 (52/50/47) | 0.07 to 1.54 (59/58/56) | 0.07 to 1.18 (57/55/37) |
+| OTA sinks 20 uA | 0.50 to 1.15 (42/48/29) | 0.45 to 1.28 (47/54/53) | 0.44 to 1.47 (50/57/58) | 0.45 to 1.10 (49/55/31) |
+
+The ss column comes from the same deck run by ngspice directly in signoff's run folder,
+because a second `make block` run at ss_cold hit signoff's time limit. The first one gave
+the same ranges of edges and gains within 1 mV and 0.3 dB.
+
+At ff, 85 C and 1.62 V the upper edge is now 1.10 to 1.25 V over the load cases, where the
+previous sizes gave 0.90 to 1.14 V. At 20 uA the OTA works at its current limit of
+2 x 25 - 30 = 20 uA, held up only by the folding sources' channel-length modulation, so
+those rows show where the limit lies and are not a working point of the channel.
 
 On start-up, avdd and both bias currents ramp from 0 over 1 us. The follower output reads
 0.8999 V at 3 us at every corner, and the supply current equals the operating-point value
-(58.6 uA at tt).
+(58.7 uA at tt).
 
 ### `benches/blocks/ota_settle.sp` (transient, normal-mode loads)
 
@@ -94,65 +122,72 @@ followed by a charge-balanced pattern: 5 uA in, with the DAC on every other peri
 
 | figure | ss | tt | ff |
 |---|---|---|---|
-| vout step for one pulse (1 pC / Cint) | 198.2 mV | 198.3 mV | 198.4 mV |
-| residual 100 ns after the pulse ends (next clock edge), against the settled value | -18.1 mV | -19.9 mV | -24.8 mV |
-| sum - vref at a clock edge in the balanced pattern (after off / after on) | +16.1 / -16.6 mV | +17.4 / -17.9 mV | +18.3 / -18.7 mV |
+| vout step for one pulse (1 pC / Cint) | 177.3 mV | 198.5 mV | 223.8 mV |
+| residual 100 ns after the pulse ends (next clock edge), against the settled value | -15.4 mV | -17.7 mV | -23.5 mV |
+| sum - vref at a clock edge in the balanced pattern (after off / after on) | +15.3 / -15.7 mV | +16.6 / -17.0 mV | +17.5 / -17.9 mV |
 | vout drift over one balanced 200 ns cycle | 0.002 mV | 0 | 0 |
 
-After the pulse, the slow settling has a time constant of about 60 ns at tt.
+The step follows Cint's cap corner (high at ss_cold, low at ff_hot). After the pulse, the
+slow settling has a time constant of about 60 ns at tt.
 
 ## Layout
 
 `layout/ota.tcl` draws the cell with the kit's Magic device generators, one generated cell
 for each device with its own guard ring, and paints the wiring by hand. Met1 carries the
 rails, the gate lines and short jumpers, met2 the vertical drop from each terminal, met3 the
-horizontal trunks, and met4 the vbnc run down the left edge and the tap onto CC's top plate.
+horizontal trunks, and met4 the vbnc run down the left edge, the out run up to CC's top
+plate and the avss run up the right edge to its bottom plate.
 `make build/layout/ota.gds` writes the GDS and `ota.units.txt` (the drawn centre of every
 matched device) in build/layout, and prints one centroid line for each matched group.
 
-The cell is 47.6 x 48.1 um (2287 um2). From the top, it has two rows of the 8/2 lvt PMOS
-units on ibp, then the cascodes MPC1/MPC2 with the vbpc stack, the NMOS mirror and CC, and
-at the bottom the input pair beside the tail and bias row.
+The cell is 49.4 x 72.9 um (3592 um2). From the bottom, it has the input pair beside the
+tail and bias row, then the vbpc stack and the PMOS cascodes in two groups of four 10/1
+pieces with the NMOS mirror between them, and at the top two rows of the 16/2 lvt PMOS
+units on ibp. CC lies over the right half of the upper unit row. Its bottom plate is on
+avss, so it screens that row's wiring from out, and its met3 keeps 1.34 um from the f
+trunks between the rows.
 
 | group | pattern | centroid x, y (um), both sides |
 |---|---|---|
 | input pair MN1/MN2 | ABBA in one row, each side drawn as two 10/0.5 halves | 5.150, 5.995 |
-| folding units MPF1a-j / MPF2a-j | ABBAABBAAB over BAABBAABBA | 23.760, 36.180 |
-| mirror MNM1/MNM2 | ABBA columns, each side as two 2/1 halves | 22.750, 16.985 |
-| mirror cascodes MNC1/MNC2 | the same columns, 2/0.5 halves | 22.500, 20.965 |
+| folding units MPF1a-j / MPF2a-j | ABBAABBAAB over BAABBAABBA | 23.760, 44.180 |
+| mirror MNM1/MNM2 | ABBA columns, each side as two 2/1 halves | 29.325, 16.985 |
+| mirror cascodes MNC1/MNC2 | the same columns, 2/0.5 halves | 29.075, 20.965 |
+| PMOS cascodes MPC1/MPC2 | ABBA left of the mirror and ABBA right of it, each side as four 10/1 pieces | 28.990, 20.240 |
 
 MPD1, MPD2 and MPBN are units of the same PMOS mirror and stand at the row ends, so every
 folding unit has a unit on each side. A dummy unit with every terminal on avdd fills the
-last place of the second row. LVS merges the halves into the schematic's single devices.
-Note that the extracted netlist simulates each half at its drawn width, so the mirror and
-its cascodes run on the 1 to 3 um model bin instead of the 3 to 5 um one. This costs
-0.45 dB of gain, moves the lower swing edges by up to 18 mV and the judged edges by less
-than 6 mV. The schematic netlist with the same halves, run by hand, gives the extracted
-figures within 1 mV and 0.04 dB, so the shift comes from the bin and not from the wiring.
+last place of the second row. LVS merges the halves and pieces into the schematic's single
+devices. Note that the extracted netlist simulates each half at its drawn width, so the
+mirror and its cascodes run on the 1 to 3 um model bin instead of the 3 to 5 um one. The
+PMOS cascode pieces stay in the kit's bin for W of 7 um and more, as the 40 um device does.
 CC's top plate is on out, as in the schematic (XCC out avss).
 
 `signoff run signoff/ota.toml` passes: DRC clean (the kit's KLayout deck and Magic's full
-rules), LVS matched, and the three rows met at every corner. The rows are judged on the
-C-only extracted netlist with `benches/blocks/ota_drive.sp`, the swing part of ota_op.sp at
-12 uA. The run takes about 90 s. The schematic column comes from `signoff sim
-signoff/ota.toml ota_drive --corner ss_cold --schematic`.
+rules), LVS matched, and the six rows met, three at every corner and three at ff, 85 C and
+1.62 V. The rows are judged on the C-only extracted netlist with
+`benches/blocks/ota_drive.sp`, the swing part of ota_op.sp at 12 uA. The extracted columns
+come from `signoff sim signoff/ota.toml ota_drive --corner tt,ss_cold,ff_hot`, which also
+runs each corner at 1.62 V. The schematic column comes from `signoff sim signoff/ota.toml
+ota_drive --corner ff_hot --at vdd=1.62 --schematic`.
 
-| figure (ota_drive) | limit | ss_cold | tt | ff_hot | ss_cold, schematic |
-|---|---|---|---|---|---|
-| vout_hi_src12_v, upper 40 dB edge sourcing 12 uA | at least 1.2 V | 1.219 | 1.324 | 1.436 | 1.218 |
-| vout_lo_snk12_v, lower 40 dB edge sinking 12 uA | at most 0.55 V | 0.302 | 0.359 | 0.405 | 0.296 |
-| dc_gain_db, no load, vout at 0.9 V | at least 60 dB | 61.98 | 63.02 | 63.53 | 62.43 |
-| vout_lo_src12_v (printed, not judged) | | 0.215 | 0.256 | 0.293 | 0.204 |
-| vout_hi_snk12_v (printed, not judged) | | 1.263 | 1.376 | 1.496 | 1.263 |
+| figure (ota_drive) | limit | ss_cold | tt | ff_hot | ff_hot at 1.62 V | ff_hot at 1.62 V, schematic |
+|---|---|---|---|---|---|---|
+| vout_hi_src12_v, upper 40 dB edge sourcing 12 uA | at least 1.2 V | 1.335 | 1.461 | 1.593 | 1.233 | 1.233 |
+| vout_lo_snk12_v, lower 40 dB edge sinking 12 uA | at most 0.55 V | 0.278 | 0.332 | 0.377 | 0.375 | 0.368 |
+| dc_gain_db, no load, vout at 0.9 V | at least 60 dB | 63.54 | 65.06 | 65.93 | 63.83 | 64.05 |
+| vout_lo_src12_v (printed, not judged) | | 0.139 | 0.175 | 0.207 | 0.206 | 0.194 |
+| vout_hi_snk12_v (printed, not judged) | | 1.336 | 1.461 | 1.593 | 1.232 | 1.232 |
 
-The sourcing edge at ss_cold clears its row by 19 mV, as it does on the schematic. The gain
-row's 60 dB sits 2.4 dB under the schematic's ss_cold figure.
+The least margin is the sourcing edge at ff, 85 C and 1.62 V, 33 mV over its row. The gain
+keeps 3.5 dB over its row at every corner. At 1.98 V the upper edge lies near 1.6 V, so the
+bench sweeps its input from -0.2 V to let out reach it.
 The picture `doc/plots/layout_ota.png` is made from the GDS by
 `$PYTHON_EXE meas/plot_layout.py build/layout/ota.gds doc/plots/layout_ota.png 640`.
 
 ## Not met, or not run
 
-- **Settling to well under 1 mV at the next clock edge: not met.** About 20 mV is left
+- **Settling to well under 1 mV at the next clock edge: not met.** About 18 mV is left
   100 ns after a DAC pulse ends. During the pulse, sum moves by I/gm (45 mV at the peak,
   tt). That puts about 0.45 pC on the 10 pF sensor capacitance, and the loop returns it
   with a time constant of about 60 ns. In normal mode the feedback factor is only about
@@ -165,25 +200,23 @@ The picture `doc/plots/layout_ota.png` is made from the GDS by
   about 0.45 pC, about 0.45 count.
 - **Output current.** The largest Cint current the channel meets is 12 uA (1.2 IFS over
   range with the DAC on dump). The extracted OTA holds its 40 dB swing edges inside 0.55 to
-  1.2 V at 12 uA each way at every corner, with 19 mV to spare at ss_cold while sourcing
-  (rows of signoff/ota.toml). At 20 uA the sourcing edge falls to 1.02 V at ss, because the
-  folding current of about 25 uA leaves only 1 to 2 uA over (I_t + 20 uA)/2; no case of the
-  channel asks for that current.
-- **Supply current.** The OTA draws 59.9 uA at ff, just under the 60 uA limit, and has
-  no 20% margin.
-- **GBW.** The GBW is 8.6 to 10.7 MHz with the 3.43 pF load, at the low end of the
-  10-20 MHz aim, because CC (0.52 pF) was sized for the test and reset loops. A smaller
-  CC (about 0.3 pF) would still give about 64 deg in test and reset, judging from the
-  prototype. It was not re-run on the final sizes.
+  1.2 V at 12 uA each way at every corner and at ff, 85 C, 1.62 V, with 33 mV to spare
+  there while sourcing (rows of signoff/ota.toml). The output current is limited to
+  2 x 25 - 30 = 20 uA each way (25 uA with the previous 25 uA tail); no case of the
+  channel asks for more than 12 uA.
+- **Supply current.** The OTA draws 56.5 / 58.7 / 60.3 uA (ss_cold / tt / ff_hot) and
+  60.1 uA at ff, 85 C, 1.62 V, as before the change, because the tail's extra 5 uA flows
+  through the folding sources. The channel's plan now allows up to about 80 uA.
+- **GBW.** The GBW is 9.1 to 10.5 MHz with the 3.43 pF load, at the low end of the
+  10-20 MHz aim, because CC (1.17 pF) is sized for the test and reset loops.
 - **Loads in the benches.** The switches are transmission gates of lvt devices (8/0.35
   and 16/0.35) standing in for the testbranch cell's. The same gate built from
   nfet_01v8 8/0.15 and pfet_01v8 16/0.15 reads 0.81 kohm at 0.9 V at tt, but 100 kohm at
   ss 1.62 V -40 C. The release
   switch in the testbranch cell therefore uses lvt devices.
   The DAC is an ideal current pulse with 1 ns edges, and the bias currents are ideal.
-- **Not run:** mismatch (offset) runs, .noise, the AC and settling benches on the
-  extracted layout (only ota_drive runs on it), and the ff +20 uA swing edges. For the last, the 40 dB measure returned 1.399/1.403 V because the
-  gain stays near 40 dB across the range, so only the gains are reported.
+- **Not run:** mismatch (offset) runs, .noise, and the block's AC and settling benches on
+  the extracted layout (ota_drive and the channel's stab bench run on it).
 
 ## Design failures
 
@@ -210,7 +243,22 @@ The picture `doc/plots/layout_ota.png` is made from the GDS by
   the two agree exactly.
 - **Phase margin 54 deg in test mode and reset with no compensation.** With beta near 1
   and only about 0.35 pF of load, the crossover reached 90 MHz, near the folding and
-  mirror poles. Fix: CC, a 16x16 um MIM (0.52 pF) on out, gives 77 to 78 deg.
+  mirror poles. Fix: CC, a 16x16 um MIM (0.52 pF) on out, gave 77 to 78 deg. It is now
+  24x24 um (1.17 pF) for the larger folding node (see the last item).
 - **20 uA sinking impossible with 22 uA folding current.** The first sizing used a 30 uA
-  tail with 22 uA folding sources. Fix: the tail is now 25 uA and the folding sources
-  25 uA, within the 60 uA budget. Sourcing 20 uA is still marginal (see above).
+  tail with 22 uA folding sources. Fix: the tail was set to 25 uA and the folding sources
+  to 25 uA, within the 60 uA budget. The tail is now 30 uA again (next item), which puts
+  the OTA's output current limit at 20 uA each way.
+- **Upper swing and gain missed at ff, 85 C and 1.62 V.** The extracted OTA with 8/2
+  folding units, 10/1 cascodes, a 25 uA tail and MPBT 1/2 gave an upper edge of 1.075 V
+  while sourcing 12 uA (row 1.2 V) and 58.1 dB of gain (row 60 dB). Hot, the folding
+  sources had a vdsat of 0.19 V and the cascode, carrying 18.5 uA while sourcing, 0.28 V,
+  so together they took 0.55 V off the top. At vout 0.9 V the cascode's Vsd was only
+  0.43 V, which cost the gain. A wider MPBT alone only pushed the folding sources into
+  their knee (52 dB). The fix works on both vdsats. The folding units are 16/2 and the
+  cascodes 40/1. The tail of 30 uA leaves the cascodes 10 uA (16 uA while sourcing
+  12 uA). MPBT is 2.5/2, which holds the folding Vsd 0.10 to 0.13 V over vdsat at every
+  corner, against the lower Vsg of the wider cascodes. The folding node gained
+  capacitance, so CC grew to 1.17 pF to keep the test and reset loops at 60 deg. The
+  supply current did not change, because the tail current flows through the folding
+  sources.
