@@ -182,6 +182,10 @@ OTA: the channel's rows held there with it.
 
 | block | figure | ss_cold | tt | ff_hot | view |
 |---|---|---|---|---|---|
+| OTA | open-loop gain | 63.9 dB | 65.4 dB | 66.3 dB | schematic |
+| OTA | supply current | 56.5 uA | 58.7 uA | 60.3 uA | schematic |
+| OTA | output swing (gain above 40 dB), 10 uA each way | 0.26 to 1.34 V | 0.32 to 1.47 V | 0.36 to 1.60 V | schematic |
+| OTA | output current limit, each way (2 x 25 uA folding less the 30 uA tail) | 20 uA | 20 uA | 20 uA | design |
 | comparator | decision at 1 mV, q rise / fall (plan 5 ns at ss_cold) | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns | schematic |
 | comparator | kickback on vref / vout (plan 10 mV) | 1.96 / 0.69 mV | 2.02 / 0.74 mV | 1.94 / 0.79 mV | schematic |
 | comparator | average current at 10 MHz (plan 15 uA) | 1.26 uA | 1.45 uA | 2.32 uA | schematic |
