@@ -76,14 +76,10 @@ build: netlists logic layout
 test: build
 	$(PY) -m pytest -q tests
 
-# Six runs at a time: with eight whole-channel runs started together on eight cores, the
-# last two lost the logic's outputs (Icarus through d_cosim) while their analog ran on.
-SIGNOFF_JOBS ?= 6
-
 signoff: build layout
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || exit 1; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
 	done
 	@echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending
 

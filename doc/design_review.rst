@@ -72,7 +72,11 @@ low costs time or clarity.
      - Whole-channel transients step at most 20 ns between clock edges; the 40-draw bench is
        one operating point; the test leg's DC sweep moved to ``make spare``; recorded runs
        live outside CI
-     - CI's duration and each bench's time (README, Run time)
+     - CI's duration and each bench's time. A clean-clone run with eight simulations at a
+       time (this machine, with two more simulations beside it): spec group 2279 s, faults
+       416 s; conv 635 to 828 s a run, test about 10 min, leak about 8 min, dark about 14
+       min, match 1 to 3 s a draw, stab and tbstab under a minute; the drawn blocks' own
+       configurations 7 to 91 s. Over the 30-minute aim: open (README, Run time)
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium
