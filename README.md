@@ -32,7 +32,7 @@ logic's sign-off benches and its OpenROAD flow are not built yet (signoff/pendin
 
 | block | source | what it is |
 |---|---|---|
-| ota | xschem/ota.sch, layout/ota.tcl | single-ended folded cascode, nfet_01v8_lvt pair, lvt PMOS folding, NMOS wide-swing mirror, 1.17 pF MIM on out; @@OTAI@@ |
+| ota | xschem/ota.sch, layout/ota.tcl | single-ended folded cascode, nfet_01v8_lvt pair, lvt PMOS folding, NMOS wide-swing mirror, 1.17 pF MIM on out; about 59 uA |
 | comparator | xschem/strongarm.sch, xschem/srlatch.sch, spice/comparator.spice | StrongARM (lvt pair), buffered NAND SR latch with clear |
 | dac | xschem/dac.sch, layout/dac.tcl | 1.25 uA units: nfet_01v8 4/16 over res_high_po_0p35 160 um under an 8/2 cascode; master 8, output 7, fine cell 2 (64 fingers of 1/32 unit, offset-binary trim), test 1, in one common-centroid array with dummies; lvt steering pair |
 | bias | xschem/bias.sch | unit copies on vgn/vcn: sinks 5 uA (OTA) and 1.25 uA (test branch), sources 5 uA (OTA) through an lvt turnaround; 16 uA |
@@ -46,7 +46,28 @@ failures: doc/design-notes.md. Recorded runs: doc/runs/.
 
 ## Results
 
-@@RESULTS@@
+Figures on the final design come from the clean-clone `signoff run` of CI's command
+(`.ci/run`, 2026-12-20, the OTA, DAC and test branch extracted). That run judged eight rows
+met at every corner (test_count, test_pass, input_error, stability, dark_start,
+test_loop_stability, and at tt test_ratio and dac_sigma) but printed only the figures of the
+rows it failed, so several figures below come from single-bench runs (`signoff sim`), named
+beside each.
+
+| row | limit | tt | ss_cold | ff_hot | view, run |
+|---|---|---|---|---|---|
+| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted; signoff run, conv; at tt, 5 and 9 uA from `signoff sim` in the same clone (under `signoff run` these two runs read no count: signoff/pending) |
+| test mode: count / pass | 30 to 34 / 1 | met | 33 / 1 | met | extracted; signoff run (met); ss_cold figure from `signoff sim ... test` before the OTA's last resizing |
+| input error current | within 1 nA | met | met | met | extracted; signoff run (met); -0.0012 to -0.0061 nA at the crossings (make crossings, first OTA) |
+| analog supply power, window average | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | - | - | extracted; signoff run at 0.5 and 2.5 uA, `signoff sim` at 5 and 9 uA |
+| integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted; `signoff sim ... stab`; signoff run (met) |
+| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; `signoff sim ... tbstab`; signoff run (met) |
+| DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run |
+| test ratio error, mean +- 3 sigma, 40 draws | within 3% | -1.87 to +1.64% | - | - | extracted DAC and test branch; `signoff sim ... match --samples 40` (before Cit, which does not act at DC); signoff run (met) |
+| first window after a dark period, 0.5 uA (project row) | within 4 | met | met | +0.2 | extracted DAC; signoff run (met); ff_hot from `signoff sim ... dark` on the schematic, before the blocks were drawn |
+| INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (the model) |
+| model against transistors | within 2 counts | not built | | | pending (the model) |
+| logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built | | | pending; tests/test_logic.py runs the logic's own bench |
+
 
 What is not met or not built is listed in signoff/pending, which CI prints.
 
@@ -58,12 +79,12 @@ numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `si
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the whole channel at 5 uA at the typical corner (prints the count and writes
-doc/plots/demo_5u.png of vout and the bits; about 3 minutes):
+doc/plots/demo_5u.png of vout and the bits; about 6 minutes):
 
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; @@CITIME@@ on 8 cores):
+configuration in signoff/ and the pending list; about 50 minutes on 8 cores):
 
     make check
 

@@ -12,7 +12,7 @@ The OTA, the DAC and the test branch are drawn in Magic and simulated from their
 layout; the comparator, the bias tree, Cint, the reset switch and the wires between blocks
 are schematic (the wires as estimates). The logic runs in Icarus inside every whole-channel
 bench. Each figure below names its view (extracted, schematic or model) and its run:
-- "signoff run": `signoff run signoff/alacount.toml`, CI's command (`make check`), @@DATE@@;
+- "signoff run": `signoff run signoff/alacount.toml`, CI's command (`make check`), 2026-12-20;
 - "signoff run, CELL": `signoff run signoff/CELL.toml`, the drawn block alone;
 - "make X": a recorded run, its output in doc/runs/;
 - "block bench": a leaf cell's own bench (benches/blocks, `make block`), detail in doc/blocks/.
@@ -53,7 +53,28 @@ in "Corners and crossings" below.
 
 ## Electrical characteristics
 
-@@MAIN@@
+Figures on the final design come from the clean-clone `signoff run` of CI's command
+(`.ci/run`, 2026-12-20, the OTA, DAC and test branch extracted). That run judged eight rows
+met at every corner (test_count, test_pass, input_error, stability, dark_start,
+test_loop_stability, and at tt test_ratio and dac_sigma) but printed only the figures of the
+rows it failed, so several figures below come from single-bench runs (`signoff sim`), named
+beside each.
+
+| row | limit | tt | ss_cold | ff_hot | view, run |
+|---|---|---|---|---|---|
+| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted; signoff run, conv; at tt, 5 and 9 uA from `signoff sim` in the same clone (under `signoff run` these two runs read no count: signoff/pending) |
+| test mode: count / pass | 30 to 34 / 1 | met | 33 / 1 | met | extracted; signoff run (met); ss_cold figure from `signoff sim ... test` before the OTA's last resizing |
+| input error current | within 1 nA | met | met | met | extracted; signoff run (met); -0.0012 to -0.0061 nA at the crossings (make crossings, first OTA) |
+| analog supply power, window average | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | - | - | extracted; signoff run at 0.5 and 2.5 uA, `signoff sim` at 5 and 9 uA |
+| integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted; `signoff sim ... stab`; signoff run (met) |
+| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; `signoff sim ... tbstab`; signoff run (met) |
+| DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run |
+| test ratio error, mean +- 3 sigma, 40 draws | within 3% | -1.87 to +1.64% | - | - | extracted DAC and test branch; `signoff sim ... match --samples 40` (before Cit, which does not act at DC); signoff run (met) |
+| first window after a dark period, 0.5 uA (project row) | within 4 | met | met | +0.2 | extracted DAC; signoff run (met); ff_hot from `signoff sim ... dark` on the schematic, before the blocks were drawn |
+| INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (the model) |
+| model against transistors | within 2 counts | not built | | | pending (the model) |
+| logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built | | | pending; tests/test_logic.py runs the logic's own bench |
+
 
 ![vout and the bits at 5 uA](plots/demo_5u.png)
 
