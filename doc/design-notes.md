@@ -138,9 +138,11 @@ section says it is about a layout.
   selects the HSPICE compatibility mode, in which the 1 Gohm DC sweeps step gmin at every
   point. Not changed: the block benches run outside CI; benches/blocks.toml keeps ngspice's
   default tolerances for them.
-- Two of the twelve conv runs of one CI run printed no count: the logic's valid never rose,
-  while q toggled as in every other run. Rerun alone in the same clone, both gave their
-  counts (128 and 230). The cause was not found; the two failing runs started together with
-  six others while the machine carried two more simulations.
+- Under `signoff run` the conv runs at tt, 5 and 9 uA printed no count in three clean-clone
+  runs: the logic's valid never rose, while q toggled as in every other run. The very deck
+  of a failing run, run again by plain ngspice in its own folder and in copies, reads 128,
+  and `signoff sim` of the same bench reads 128 and 230. Running six simulations at a time in
+  place of eight did not change it. The cause was not found; the three rows these runs feed
+  stand open in signoff/pending as a tool item.
 - Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
   which the clock and comparator edges still break up; a conv run takes about a third less.
