@@ -89,7 +89,7 @@ check: build test signoff
 demo: build
 	signoff sim $(CONFIG) conv --corner tt --at iin=5u | tee $(BUILD)/demo.log
 	$(PY) meas/plot_conv.py $(BUILD)/signoff/alacount.sim.conv/spec/conv/tt_iin_5u/conv_wave.txt \
-	  doc/plots/demo_5u.png "Alacount conv at 5 uA, tt, schematic (make demo)"
+	  doc/plots/demo_5u.png "Alacount conv at 5 uA, tt, ota, dac and test branch extracted (make demo)"
 
 # ---- recorded sweeps (results committed in doc/runs/, failures too) -------------------
 CORNERS := tt ss_cold ff_hot

@@ -9,10 +9,17 @@ Alacount conv: the whole channel on transistors converts one input current over 
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/alacount_analog.spice
 .csparam iin_c={iin}
-.save v(xdut.vout) i(vavdd) v(q) v(valid) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(pass) v(ovr)
+.save v(xdut.vout) i(vavdd) v(q) v(rst) v(valid) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(pass) v(ovr)
+
+* KLU, the faster sparse solver for this transient (the default solver stays for .noise), and
+* bypass: a device whose terminal voltages have not moved is not evaluated again
+.options klu bypass=1
 
 .control
 set num_threads=1
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
+* and vout at every decision agree: design notes, run time)
+set xtrtol=7
 tran 2n 30.2u 0 20n
 * the first window ends where valid first rises; read the count half a period later
 meas tran t_valid when v(valid)=$&vdd_c/2 rise=1
@@ -28,6 +35,8 @@ let pavdd_uw = -iavdd * vdd_c * 1e6
 echo "count = $&count"
 echo "err_counts = $&err_counts"
 echo "pavdd_uw = $&pavdd_uw"
+* the logic's rst and valid, to show where a window went if no count is read
+wrdata conv_logic.txt v(rst) v(valid)
 * vout and q for the datasheet's plot (make demo)
 linearize v(xdut.vout) v(q)
 wrdata conv_wave.txt v(xdut.vout) v(q)

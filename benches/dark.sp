@@ -15,8 +15,15 @@ idark vref iin pwl(0 0 3u 0 3.01u -1u 8u -1u 8.01u 0)
 ilight vref iin pwl(0 0 29.65u 0 29.66u 0.5u)
 .save v(valid) v(xdut.vout) v(xdut.sum) v(rst) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
+* KLU, the faster sparse solver for this transient (the default solver stays for .noise), and
+* bypass: a device whose terminal voltages have not moved is not evaluated again
+.options klu bypass=1
+
 .control
 set num_threads=1
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
+* and vout at every decision agree: design notes, run time)
+set xtrtol=7
 tran 2n 58u 0 20n
 let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c
 meas tran t1 when v(valid)=$&vdd_c/2 rise=1

@@ -17,8 +17,15 @@ Alacount leak: input error current from the integrator ramp, zero input, DAC hel
 ical vref iin pwl(0 0 15.5u 0 15.6u 10n)
 .save v(xdut.vout) v(xdut.sum) v(q) v(rst)
 
+* KLU, the faster sparse solver for this transient (the default solver stays for .noise), and
+* bypass: a device whose terminal voltages have not moved is not evaluated again
+.options klu bypass=1
+
 .control
 set num_threads=1
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
+* and vout at every decision agree: design notes, run time)
+set xtrtol=7
 tran 2n 28.2u 0 20n
 let vdiff = v(xdut.vout) - v(xdut.sum)
 wrdata leak_samples.txt vdiff v(xdut.vout) v(q)

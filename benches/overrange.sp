@@ -12,8 +12,15 @@ Alacount overrange: 12 uA for two windows, then 9 uA, and the recovery (review i
 iover vref iin pwl(0 0 1u 3u 55.3u 3u 55.31u 0)
 .save v(valid) v(ovr) v(xdut.vout) v(iin) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
+* KLU, the faster sparse solver for this transient (the default solver stays for .noise), and
+* bypass: a device whose terminal voltages have not moved is not evaluated again
+.options klu bypass=1
+
 .control
 set num_threads=1
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
+* and vout at every decision agree: design notes, run time)
+set xtrtol=7
 tran 2n 132.2u 0 20n
 let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c
 let w = 1

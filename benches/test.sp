@@ -10,8 +10,15 @@ Alacount test: the whole channel on transistors in test mode, no input current
 .include $ROOT/spice/alacount_analog.spice
 .save v(valid) v(pass) v(tm) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
+* KLU, the faster sparse solver for this transient (the default solver stays for .noise), and
+* bypass: a device whose terminal voltages have not moved is not evaluated again
+.options klu bypass=1
+
 .control
 set num_threads=1
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
+* and vout at every decision agree: design notes, run time)
+set xtrtol=7
 tran 2n 30.6u 0 20n
 meas tran t_valid when v(valid)=$&vdd_c/2 rise=1
 let t_read = t_valid + 50n
