@@ -36,8 +36,8 @@ low costs time or clarity.
      - high
      - Reset to vref, then hold with rst released; once-a-clock samples; a known 10 nA ramp
        in the same run; the fit refuses a railed or out-of-band vout
-     - leak at every corner (input_error); tests/test_leakfit.py; fault test_steering_swapped,
-       open since the test branch is drawn (its patch reaches the schematic only)
+     - leak at every corner (input_error); tests/test_leakfit.py; fault test_steering_swapped
+       (its patch swaps the gates in the schematic and in layout/testbranch.tcl)
    * - R4
      - Stability shown only in normal mode, while test mode and reset raise the feedback
        factor toward 1

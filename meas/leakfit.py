@@ -13,7 +13,7 @@ Usage: python3 meas/leakfit.py [FILE]   (default $SIGNOFF_DIR/leak_samples.txt)
 Prints ierr_na, cint_pf and cal_na (Ical read with a nominal 5 pF Cint).
 
 When vout leaves 0.6 to 1.15 V in a ramp, the ramp is not an error current's small drift
-(1 nA moves vout 5 mV in 25 us; leaving the band takes some 50 nA): the fit is not made,
+(1 nA moves vout 2.6 mV in 13 us; leaving the band takes some 100 nA): the fit is not made,
 and ierr_na is a lower bound on the error current from the in-band samples right after
 reset, with Cint at its low corner (-11.5%). That figure is far outside the 1 nA row, so
 the row fails with a number that says how far. Exits 1 when nothing can be said (vout out of
@@ -31,8 +31,8 @@ import numpy as np
 T_CLK = 100e-9          # clock period
 T_FIRST_EDGE = 1.025e-6  # first rising clock edge in benches/channel.inc
 PHASE = 60e-9           # sample 60 ns after each rising edge: the comparator is quiet there
-RAMP1 = (3.0e-6, 15.0e-6)
-RAMP2 = (16.0e-6, 28.0e-6)
+RAMP1 = (3.0e-6, 9.0e-6)
+RAMP2 = (10.0e-6, 16.0e-6)
 I_CAL = 10e-9           # the known current of ramp 2 (ical in benches/leak.sp)
 C_NOMINAL = 5e-12       # the plan's Cint, only for cal_na
 VOUT_BAND = (0.6, 1.15)

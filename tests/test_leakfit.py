@@ -10,8 +10,8 @@ C = 5.3e-12  # not the nominal 5 pF: the result must not depend on it
 def synth(ierr, cint=C, kick=0.0, vout0=0.9, q_rise_at=None, step=2e-9):
     """The leak bench's signals: two ramps, plus a kick at every rising clock edge that
     settles within 30 ns (the comparator's kickback), which fixed-phase sampling must ignore."""
-    t = np.arange(0, 28.2e-6, step)
-    i = ierr + np.where(t >= 15.55e-6, lf.I_CAL, 0.0)
+    t = np.arange(0, lf.RAMP2[1] + 0.2e-6, step)
+    i = ierr + np.where(t >= (lf.RAMP1[1] + lf.RAMP2[0]) / 2 + 0.05e-6, lf.I_CAL, 0.0)
     i = np.where(t >= 2.4e-6, i, 0.0)  # rst holds vout at vref until it falls
     v = 0.9 - np.cumsum(i) * step / cint
     since_edge = np.mod(t - lf.T_FIRST_EDGE, lf.T_CLK)

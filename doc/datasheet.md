@@ -220,9 +220,7 @@ What is not met or not built stands in signoff/pending, which CI prints. Today:
 - the real-number model, and with it the rows inl and agreement, the on-event row, the
   comparator's 40-draw offset bench, the noise estimate and the planted model fault;
 - the logic's command benches (logic_bench, logic_reset) and its planted fault;
-- the logic's OpenROAD flow (flow_violations, flow_setup, flow_hold);
-- the planted steering fault, which is patched into the test branch's schematic only and so
-  no longer reaches the channel, which simulates the drawn test branch.
+- the logic's OpenROAD flow (flow_violations, flow_setup, flow_hold).
 
 Not run: .noise (no noise estimate yet), mismatch at corners other than tt, the
 comparator's Monte Carlo, the block benches on the extracted layouts other than each drawn

@@ -129,10 +129,12 @@ section says it is about a layout.
 ## Sign-off and benches
 
 - The planted steering fault no longer failed input_error once the test branch was drawn.
-  Cause: the patch swaps the gates in the schematic, and the channel simulates the test
-  branch's extracted layout, which the patch does not touch. Not fixed yet: the slip must go
-  into layout/testbranch.tcl as well, where MSd sits on the gate line between MSs and the tm
-  inverter; it stays open in signoff/pending.
+  Cause: the patch swapped the gates in the schematic only, and the channel simulates the
+  test branch's extracted layout. Fix: the patch carries the same slip into
+  layout/testbranch.tcl (MSd's gate cut from the tm gate line and dropped to the tmb trunk,
+  MSs's gate taken to tm on a met3 line of its own). The patched copy passes DRC and LVS
+  against the patched schematic in signoff/testbranch.toml and fails its test_current row
+  (0.54 uA at ss_cold), so the drawn slip is the schematic's.
 - Block benches ran for minutes through `signoff sim` where a plain ngspice run takes
   seconds (ota_op: 11 min against 8 s at ss_cold). Cause: the sign-off's ngspice setup
   selects the HSPICE compatibility mode, in which the 1 Gohm DC sweeps step gmin at every
@@ -144,5 +146,17 @@ section says it is about a layout.
   and `signoff sim` of the same bench reads 128 and 230. Running six simulations at a time in
   place of eight did not change it. The cause was not found; the three rows these runs feed
   stand open in signoff/pending as a tool item.
+- CI took about 55 minutes, the whole-channel runs 6 to 14 minutes each. Cause: ngspice
+  lowers trtol from 7 to 1 for the whole circuit once any XSPICE part is in it (the logic's
+  bridges and d_cosim), so every analog node's truncation error is held 7 times tighter;
+  and each time point evaluates some 360 BSIM4 devices five to six times (device load was
+  73% of the run). Fix: `set xtrtol=7` in each channel deck (ngspice's default for every
+  other circuit), the KLU solver, and device bypass. On the first 6 us of conv at tt,
+  2.5 uA (plain ngspice on the sign-off's deck, one run each): 110.8 s as before, 47.6 s
+  with trtol 7, 40.3 s with KLU as well, and a further fifth less with bypass; every bit
+  the same, vout at each decision within 0.27 mV of the old run. At tt through `signoff
+  sim`, old settings against trtol 7 with KLU: test 32 and 32 counts, leak -0.0023 and -0.0031 nA
+  (limit 1 nA); conv read 128 and 230 at 5 and 9 uA, as before. Not taken: reltol 1e-3, which halves the
+  run again but changes the bits from the fifth clock on (vout moved by up to 0.39 V).
 - Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
   which the clock and comparator edges still break up; a conv run takes about a third less.
