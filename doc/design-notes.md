@@ -158,5 +158,9 @@ section says it is about a layout.
   sim`, old settings against trtol 7 with KLU: test 32 and 32 counts, leak -0.0023 and -0.0031 nA
   (limit 1 nA); conv read 128 and 230 at 5 and 9 uA, as before. Not taken: reltol 1e-3, which halves the
   run again but changes the bits from the fifth clock on (vout moved by up to 0.39 V).
+  The leak bench's two ramps went from 12 to 6 us each (the run from 28.2 to 16.2 us):
+  input error at tt -0.0031 nA with the long ramps, -0.0154 nA with the short ones (limit
+  1 nA); a 1 nA error still moves vout 1.2 mV in a ramp, against rms fit residuals of 4.6
+  and 0.9 uV at tt.
 - Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
   which the clock and comparator edges still break up; a conv run takes about a third less.
