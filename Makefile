@@ -122,9 +122,9 @@ CROSSINGS := ff_hot_lowv,ss_hot_highv,ss_cold_rclow,ff_hot_rchigh
 crossings: build
 	@mkdir -p $(RUNS)
 	{ echo "# make crossings: benches/blocks.toml (schematic) and benches/crossings.toml (ota, dac, testbranch extracted) through signoff sim, $$(date -u +%F)"; \
-	  signoff sim $(BLOCKS) ota_op cmp_range dac_dc testbranch_start --corner ss_cold,$(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
-	  signoff sim benches/crossings.toml conv --corner $(CROSSINGS) --at iin=0.5u,9u -j 4 | grep -v '^Not a sign-off'; \
-	  signoff sim benches/crossings.toml test leak tbstab stab --corner $(CROSSINGS) -j 4 | grep -v '^Not a sign-off'; \
+	  signoff sim $(BLOCKS) ota_ac cmp_range dac_dc testbranch_start --corner ss_cold,$(CROSSINGS) -j 8 | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
+	  signoff sim benches/crossings.toml conv --corner $(CROSSINGS) --at iin=0.5u,9u -j 8 | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
+	  signoff sim benches/crossings.toml test leak tbstab stab --corner $(CROSSINGS) -j 8 | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
 	} | tee $(RUNS)/crossings.txt
 
 # linear gradients over the drawn positions (dac, and testbranch once drawn), tt

@@ -140,6 +140,13 @@ section says it is about a layout.
   selects the HSPICE compatibility mode, in which the 1 Gohm DC sweeps step gmin at every
   point. Not changed: the block benches run outside CI; benches/blocks.toml keeps ngspice's
   default tolerances for them.
+- `make crossings` stopped after its block benches: ota_op had not finished after the
+  sign-off's 30 minutes at any of the five corners, every point of its swing sweeps stepping
+  gmin, and the failed command ended the target before the channel ran. Cause of the gmin
+  steps not found (neither an ideal divider in place of the two 1 Gohm resistors nor DC
+  values on the unpowered start-up copy's sources removed them). Fix: the crossings take
+  ota_ac, the OTA's shortest bench (5 s a corner), and the target records a failed command
+  and goes on. The OTA's drive at a crossing is a row of signoff/ota.toml.
 - Under `signoff run` the conv runs at tt, 5 and 9 uA printed no count in three clean-clone
   runs: the logic's valid never rose, while q toggled as in every other run. The very deck
   of a failing run, run again by plain ngspice in its own folder and in copies, reads 128,
