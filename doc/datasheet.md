@@ -154,13 +154,8 @@ current; the plan budgets 150 mV at ss_cold).
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ibp_ota / ibn_ota | 5.000 / 5.016 uA | 5.000 / 4.984 uA | 5.001 / 5.045 uA |
-| OTA supply current | 58.59 uA | 56.88 uA | 59.98 uA |
+| OTA supply current | 58.66 uA | 56.42 uA | 60.38 uA |
 | test leg spare | 679 mV | 459 mV | 904 mV |
-
-These figures were taken on the OTA before its fast-and-hot fix (see "Corners and crossings"),
-which raised its tail to 30 uA and widened its folding sources and cascodes; the DAC and test
-branch figures do not depend on it. The OTA's bias currents and supply current as it now
-stands are in the match bench's print of the signoff run.
 
 ## Over range (make overrange)
 
@@ -186,18 +181,20 @@ the channel (extracted core) at each crossing (doc/runs/crossings.txt): ff_hot_l
 
 | crossing | count error 0.5 / 9 uA | test count / pass | input error | integrator PM, least | follower PM |
 |---|---|---|---|---|---|
-| ff_hot_lowv | +0.2 / -0.4 | 32 / 1 | -0.0047 nA | 63.7 deg | 69.7 deg |
-| ss_hot_highv | +0.2 / -0.4 | 32 / 1 | -0.0061 nA | 67.7 deg | 72.9 deg |
-| ss_cold_rclow | +0.2 / -0.4 | 32 / 1 | -0.0012 nA | 64.3 deg | 67.1 deg |
-| ff_hot_rchigh | +0.2 / -0.4 | 32 / 1 | -0.0053 nA | 67.4 deg | 73.8 deg |
+| ff_hot_lowv | +0.2 / -0.4 | 32 / 1 | -0.0293 nA | 66.5 deg | 69.7 deg |
+| ss_hot_highv | +0.2 / -0.4 | 32 / 1 | -0.0061 nA | 70.3 deg | 72.9 deg |
+| ss_cold_rclow | +0.2 / +0.6 | 32 / 1 | -0.0188 nA | 68.0 deg | 67.1 deg |
+| ff_hot_rchigh | +0.2 / -0.4 | 33 / 1 | -0.0082 nA | 70.2 deg | 73.8 deg |
 
-The comparator decided every case of its range bench right at each crossing (0.55 to 1.25 V
-on either input; its slowest decision 0.55 to 1.39 ns), the DAC's full scale stayed within 99.92 to 100.00% of
-10 uA, and the test branch started to 1.25 uA at each. At ff, 85 C and 1.62 V the first OTA's upper swing edge fell to 1.075 V
-while sourcing 12 uA and its gain to 58.1 dB; its folding sources and cascodes were widened
-and its tail raised to 30 uA, and the drawn OTA now meets both there (1.233 V, 63.8 dB, rows
-of signoff/ota.toml). The crossings record above was taken before that fix, on the first
-OTA: the channel's rows held there with it.
+The OTA's open-loop gain stayed between 63.9 and 66.3 dB at ss_cold and the crossings
+(ota_ac, schematic). The comparator decided every case of its range bench right at each
+crossing (0.55 to 1.25 V on either input), the DAC's full scale stayed within 99.92 to
+100.00% of 10 uA, and the test branch started to 1.25 uA at each. At ff, 85 C and 1.62 V the
+first OTA's upper swing edge fell to 1.075 V while sourcing 12 uA and its gain to 58.1 dB;
+its folding sources and cascodes were widened and its tail raised to 30 uA, and the drawn
+OTA now meets both there (1.233 V, 63.8 dB, rows of signoff/ota.toml). The record above is
+on the final OTA, DAC and test branch, with the channel benches' run-time settings (design
+notes).
 
 ## Blocks (block benches; detail in doc/blocks/)
 
@@ -224,5 +221,5 @@ What is not met or not built stands in signoff/pending, which CI prints. Today:
 
 Not run: .noise (no noise estimate yet), mismatch at corners other than tt, the
 comparator's Monte Carlo, the block benches on the extracted layouts other than each drawn
-block's own rows, the recorded runs (trim, spare, over range, crossings) on the OTA as it now
-stands, and the sf/fs corners.
+block's own rows, ota_op at the crossings (past the sign-off's 30 minutes a corner: design
+notes), and the sf/fs corners.
