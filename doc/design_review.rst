@@ -69,14 +69,15 @@ low costs time or clarity.
    * - R9
      - About 35 whole-channel transients could exceed 30 minutes of CI
      - medium
-     - Whole-channel transients step at most 20 ns between clock edges; the 40-draw bench is
-       one operating point; the test leg's DC sweep moved to ``make spare``; recorded runs
-       live outside CI
-     - CI's duration and each bench's time. A clean-clone run with eight simulations at a
-       time (this machine, with two more simulations beside it): spec group 2279 s, faults
-       416 s; conv 635 to 828 s a run, test about 10 min, leak about 8 min, dark about 14
-       min, match 1 to 3 s a draw, stab and tbstab under a minute; the drawn blocks' own
-       configurations 7 to 91 s. Over the 30-minute aim: open (README, Run time)
+     - Whole-channel transients step at most 20 ns between clock edges and run with ngspice's
+       own trtol of 7 (which its XSPICE parts would lower to 1), KLU and device bypass; the
+       leak bench's ramps are 6 us; the 40-draw bench is one operating point; the test leg's
+       DC sweep moved to ``make spare``; recorded runs live outside CI
+     - CI's duration and each bench's time, from the clean-clone ``.ci/run`` of 2026-12-21
+       (eight simulations at a time): 1440 s in all; spec group 833 s, faults 105 s; conv 191
+       to 239 s a run, test 182 to 220 s, leak 83 to 111 s, dark 336 to 379 s, match 1 to 3 s
+       a draw, stab 18 to 28 s, tbstab 3 to 4 s; signoff/ota.toml 436 s (its DC sweeps),
+       dac.toml and testbranch.toml under 30 s each. Met (under 30 minutes)
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium
@@ -127,7 +128,7 @@ low costs time or clarity.
      - medium
      - conv will carry the agreement row; the mismatch bench is one operating point;
        transients step at most 20 ns between edges
-     - CI's duration (README, Run time)
+     - CI's duration (R9); the agreement row comes with the model (signoff/pending)
    * - P2
      - The logic bench checks pass only at multiples of 32, so a window off by one passes
      - medium

@@ -47,27 +47,28 @@ failures: doc/design-notes.md. Recorded runs: doc/runs/.
 ## Results
 
 Figures on the final design come from the clean-clone `signoff run` of CI's command
-(`.ci/run`, 2026-12-20, the OTA, DAC and test branch extracted). That run judged eight rows
-met at every corner (test_count, test_pass, input_error, stability, dark_start,
-test_loop_stability, and at tt test_ratio and dac_sigma) but printed only the figures of the
-rows it failed, so several figures below come from single-bench runs (`signoff sim`), named
-beside each.
+(`.ci/run`, 2026-12-21): the OTA, DAC and test branch from their extracted layouts, the bias
+block and the comparator from their schematics (build/signoff/alacount/spec/values.csv of
+that run). Crossing figures come from `make crossings` (doc/runs/crossings.txt).
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted; signoff run, conv; at tt, 5 and 9 uA from `signoff sim` in the same clone (under `signoff run` these two runs read no count: signoff/pending) |
-| test mode: count / pass | 30 to 34 / 1 | met | 33 / 1 | met | extracted; signoff run (met); ss_cold figure from `signoff sim ... test` before the OTA's last resizing |
-| input error current | within 1 nA | met | met | met | extracted; signoff run (met); -0.0012 to -0.0061 nA at the crossings (make crossings, first OTA) |
-| analog supply power, window average | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | - | - | extracted; signoff run at 0.5 and 2.5 uA, `signoff sim` at 5 and 9 uA |
-| integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted; `signoff sim ... stab`; signoff run (met) |
-| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; `signoff sim ... tbstab`; signoff run (met) |
-| DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run |
-| test ratio error, mean +- 3 sigma, 40 draws | within 3% | -1.87 to +1.64% | - | - | extracted DAC and test branch; `signoff sim ... match --samples 40` (before Cit, which does not act at DC); signoff run (met) |
-| first window after a dark period, 0.5 uA (project row) | within 4 | met | met | +0.2 | extracted DAC; signoff run (met); ff_hot from `signoff sim ... dark` on the schematic, before the blocks were drawn |
+| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / +1 / -0.4 | +0.2 / 0 / +1 / +0.6 | +0.2 / +1 / +1 / -0.4 | extracted core; signoff run, conv; +0.2 / +0.6 at most at the crossings |
+| test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 33 / 1 | extracted core; signoff run, test |
+| input error current | within 1 nA | -0.0154 nA | -0.0168 nA | -0.0039 nA | extracted core; signoff run, leak; -0.0061 to -0.0293 nA at the crossings |
+| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | - | - | extracted core; signoff run, conv |
+| integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab; 66.5 deg at least at the crossings |
+| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab; 67.1 deg at least at the crossings |
+| DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
+| test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
+| first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (the model) |
 | model against transistors | within 2 counts | not built | | | pending (the model) |
 | logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built | | | pending; tests/test_logic.py runs the logic's own bench |
 
+At 2.5 and 5 uA the ideal count is a whole number (64, 128), and a window's count is fixed
+only to within one count by the integrator's residue at its start, so these inputs read
+either the ideal count or one more.
 
 What is not met or not built is listed in signoff/pending, which CI prints.
 
@@ -79,12 +80,13 @@ numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `si
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the whole channel at 5 uA at the typical corner (prints the count and writes
-doc/plots/demo_5u.png of vout and the bits; about 6 minutes):
+doc/plots/demo_5u.png of vout and the bits; a few minutes):
 
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; about 50 minutes on 8 cores):
+configuration in signoff/ and the pending list; 1440 s on 8 cores in the clean-clone run of
+2026-12-21):
 
     make check
 

@@ -151,8 +151,10 @@ section says it is about a layout.
   runs: the logic's valid never rose, while q toggled as in every other run. The very deck
   of a failing run, run again by plain ngspice in its own folder and in copies, reads 128,
   and `signoff sim` of the same bench reads 128 and 230. Running six simulations at a time in
-  place of eight did not change it. The cause was not found; the three rows these runs feed
-  stand open in signoff/pending as a tool item.
+  place of eight did not change it. The cause was not found. After the run-time change
+  (trtol 7, KLU, bypass) all twelve conv runs read a count in the clean-clone run, and the
+  three tool rows left signoff/pending. conv now writes the logic's rst and valid
+  (conv_logic.txt in its run folder), so that a recurrence shows where the window went.
 - CI took about 55 minutes, the whole-channel runs 6 to 14 minutes each. Cause: ngspice
   lowers trtol from 7 to 1 for the whole circuit once any XSPICE part is in it (the logic's
   bridges and d_cosim), so every analog node's truncation error is held 7 times tighter;
@@ -165,6 +167,12 @@ section says it is about a layout.
   sim`, old settings against trtol 7 with KLU: test 32 and 32 counts, leak -0.0023 and -0.0031 nA
   (limit 1 nA); conv read 128 and 230 at 5 and 9 uA, as before. Not taken: reltol 1e-3, which halves the
   run again but changes the bits from the fifth clock on (vout moved by up to 0.39 V).
+  In the clean-clone run with bypass as well, conv at 5 uA reads 129 at every corner where
+  it read 128, and at 2.5 uA 65 at ff_hot where it read 64: both inputs fall exactly on a
+  count (128.0 and 64.0), and a window's count is fixed only to within one count by the
+  integrator's residue at the window's start, which the solver's settings move by fractions
+  of a millivolt. The runs at 0.5 and 9 uA (12.8 and 230.4) read as before. CI took 1440 s
+  on a clean clone (spec group 833 s, faults 105 s), against about 55 minutes.
   The leak bench's two ramps went from 12 to 6 us each (the run from 28.2 to 16.2 us):
   input error at tt -0.0031 nA with the long ramps, -0.0154 nA with the short ones (limit
   1 nA); a 1 nA error still moves vout 1.2 mV in a ramp, against rms fit residuals of 4.6

@@ -85,6 +85,9 @@ bench of signoff/alacount.toml now carries these rows):
   sigma 0.64%, 3 sigma 1.92% (max |err| 1.90%). Limit 3% at 3 sigma. An earlier 40-copy run
   of the DAC alone (itest into a source) gave 0.30% for the NMOS part, so the PMOS mirror
   (13/13, 169 um2 a device) carries about 0.56%.
+- On the extracted DAC and test branch (match bench, 40 draws, tt, the clean-clone signoff
+  run of 2026-12-21): full-scale sigma 0.110%, test ratio error -2.10 to +1.77% at mean
+  +- 3 sigma.
 
 Not run on the schematic: corners other than the three above;
 the per-pulse error with the real latch and OTA (bench uses inverters and ideal sum/dump

@@ -91,18 +91,18 @@ Cit was sized by sweeping the MIM in a copy of the deck at every corner. At ss_c
 single 40 x 40 um MIM (3.2 pF) gave 65.9 deg, two 28 x 30 um plates 66.9 deg and two
 30 x 30 um plates 68.3 deg. The figures below are on this cell's schematic with Cit, from
 `signoff sim signoff/alacount.toml tbstab --corner C` (tt, ss_cold, ff_hot, with the DAC's
-extracted layout) and `signoff sim benches/crossings.toml tbstab --corner C` (the
-crossings, DAC schematic):
+extracted layout) and `make crossings` (doc/runs/crossings.txt; the crossings, DAC
+extracted):
 
 | corner | phase margin | crossover | gain at 1 kHz |
 |---|---|---|---|
 | tt | 71.0 deg | 0.459 MHz | 53.5 dB |
 | ss_cold | 71.4 deg | 0.463 MHz | 53.5 dB |
 | ff_hot | 69.9 deg | 0.472 MHz | 53.8 dB |
-| ff_hot_lowv | 69.5 deg | 0.467 MHz | 53.7 dB |
-| ss_hot_highv | 72.8 deg | 0.376 MHz | 51.7 dB |
-| ss_cold_rclow | 66.9 deg | 0.580 MHz | 55.6 dB |
-| ff_hot_rchigh | 73.7 deg | 0.380 MHz | 51.8 dB |
+| ff_hot_lowv | 69.7 deg | 0.463 MHz | 53.6 dB |
+| ss_hot_highv | 72.9 deg | 0.373 MHz | 51.7 dB |
+| ss_cold_rclow | 67.1 deg | 0.575 MHz | 55.6 dB |
+| ff_hot_rchigh | 73.8 deg | 0.378 MHz | 51.7 dB |
 
 The itest pole lies below 1 kHz, so the gain read at 1 kHz falls in proportion to Cit. The
 deck's copy of the cell is the schematic, so the loop was not run on the extracted layout.
