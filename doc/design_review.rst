@@ -74,7 +74,8 @@ low costs time or clarity.
        leak bench's ramps are 6 us; the 40-draw bench is one operating point; the test leg's
        DC sweep moved to ``make spare``; recorded runs live outside CI
      - CI's duration and each bench's time, from the clean-clone ``.ci/run`` of 2026-12-21
-       (eight simulations at a time): 1440 s in all; spec group 833 s, faults 105 s; conv 191
+       (eight simulations at a time): 1440 s in all (1534 s in a second clean-clone run, the
+       same figures); spec group 833 s, faults 105 s; conv 191
        to 239 s a run, test 182 to 220 s, leak 83 to 111 s, dark 336 to 379 s, match 1 to 3 s
        a draw, stab 18 to 28 s, tbstab 3 to 4 s; signoff/ota.toml 436 s (its DC sweeps),
        dac.toml and testbranch.toml under 30 s each. Met (under 30 minutes)

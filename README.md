@@ -85,8 +85,8 @@ doc/plots/demo_5u.png of vout and the bits; a few minutes):
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; 1440 s on 8 cores in the clean-clone run of
-2026-12-21):
+configuration in signoff/ and the pending list; 1440 and 1534 s on 8 cores in two clean-clone
+runs of 2026-12-21):
 
     make check
 
