@@ -17,8 +17,8 @@ Alacount conv: the whole channel on transistors converts one input current over 
 
 .control
 set num_threads=1
-* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
-* and vout at every decision agree: design notes, run time)
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (on the
+* first 6 us of conv the bits agree and vout at each decision within 0.3 mV: design notes)
 set xtrtol=7
 tran 2n 30.2u 0 20n
 * the first window ends where valid first rises; read the count half a period later

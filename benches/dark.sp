@@ -21,8 +21,8 @@ ilight vref iin pwl(0 0 29.65u 0 29.66u 0.5u)
 
 .control
 set num_threads=1
-* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
-* and vout at every decision agree: design notes, run time)
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (on the
+* first 6 us of conv the bits agree and vout at each decision within 0.3 mV: design notes)
 set xtrtol=7
 tran 2n 58u 0 20n
 let cnt = (256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd_c

@@ -23,8 +23,8 @@ ical vref iin pwl(0 0 9.5u 0 9.6u 10n)
 
 .control
 set num_threads=1
-* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
-* and vout at every decision agree: design notes, run time)
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (on the
+* first 6 us of conv the bits agree and vout at each decision within 0.3 mV: design notes)
 set xtrtol=7
 tran 2n 16.2u 0 20n
 let vdiff = v(xdut.vout) - v(xdut.sum)

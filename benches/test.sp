@@ -16,8 +16,8 @@ Alacount test: the whole channel on transistors in test mode, no input current
 
 .control
 set num_threads=1
-* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (the counts
-* and vout at every decision agree: design notes, run time)
+* XSPICE parts lower trtol from 7 to 1, which more than doubles the run; 7 again (on the
+* first 6 us of conv the bits agree and vout at each decision within 0.3 mV: design notes)
 set xtrtol=7
 tran 2n 30.6u 0 20n
 meas tran t_valid when v(valid)=$&vdd_c/2 rise=1

@@ -164,9 +164,10 @@ section says it is about a layout.
   2.5 uA (plain ngspice on the sign-off's deck, one run each): 110.8 s as before, 47.6 s
   with trtol 7, 40.3 s with KLU as well, and a further fifth less with bypass; every bit
   the same, vout at each decision within 0.27 mV of the old run. At tt through `signoff
-  sim`, old settings against trtol 7 with KLU: test 32 and 32 counts, leak -0.0023 and -0.0031 nA
-  (limit 1 nA); conv read 128 and 230 at 5 and 9 uA, as before. Not taken: reltol 1e-3, which halves the
-  run again but changes the bits from the fifth clock on (vout moved by up to 0.39 V).
+  sim`, old settings against trtol 7 with KLU: test 32 and 32 counts, leak -0.0023 and
+  -0.0031 nA (limit 1 nA); conv read 128 and 230 at 5 and 9 uA, as before. Not taken:
+  reltol 1e-3, which halves the run again but changes the bits from the fifth clock on
+  (vout moved by up to 0.39 V).
   In the clean-clone run with bypass as well, conv at 5 uA reads 129 at every corner where
   it read 128, and at 2.5 uA 65 at ff_hot where it read 64: both inputs fall exactly on a
   count (128.0 and 64.0), and a window's count is fixed only to within one count by the
