@@ -4,6 +4,9 @@
 // edge and its latch holds q for the whole period, so the falling edge samples q half a
 // period away from any change; rst and tm change there too, away from the decision.
 //
+// rst_n clears everything at once but is released through a two-flop synchroniser, so
+// that every flop leaves reset on the same edge; its two clocks count toward RST_CLOCKS.
+//
 // Sequence: rst = 1 while rst_n is low and for RST_CLOCKS falling edges after; a change of
 // the synchronised tm_req restarts it (tm takes the new value at the restart, while rst is
 // high). After rst: SETTLE_CLOCKS bits are discarded, then back-to-back windows of
@@ -40,6 +43,8 @@ module alacount_logic #(
 );
   localparam int PW = 9;  // wide enough for 256 + 16 and for the count 0..256
 
+  logic [1:0]    rst_sync;   // reset release synchroniser
+  logic          reset_n;
   logic [1:0]    tm_sync;    // two-flop synchroniser for tm_req
   logic [2:0]    rst_left;   // falling edges of rst still to come
   logic          settling;   // discarding the first SETTLE_CLOCKS bits
@@ -49,12 +54,25 @@ module alacount_logic #(
   wire restart  = tm_sync[1] != tm;
   wire last_bit = !settling && (phase == PW'(WINDOW_CLOCKS - 1));
 
+  // reset release
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      tm_sync  <= 2'b00;
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+  assign reset_n = rst_sync[1];
+
+  // tm_req runs from rst_n itself, so that a request held through reset restarts at the
+  // first edge the sequence runs, with rst still high
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) tm_sync <= 2'b00;
+    else        tm_sync <= {tm_sync[0], tm_req};
+  end
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       tm       <= 1'b0;
       rst      <= 1'b1;
-      rst_left <= 3'(RST_CLOCKS);
+      rst_left <= 3'(RST_CLOCKS - 2);
       settling <= 1'b1;
       phase    <= '0;
       ones     <= '0;
@@ -63,8 +81,7 @@ module alacount_logic #(
       pass     <= 1'b0;
       ovr      <= 1'b0;
     end else begin
-      tm_sync <= {tm_sync[0], tm_req};
-      valid   <= 1'b0;
+      valid <= 1'b0;
       if (restart) begin
         // a change of test mode: restart the whole sequence with the new mode
         tm       <= tm_sync[1];
