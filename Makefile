@@ -13,7 +13,7 @@ SWEEPS := benches/sweeps.toml
 RUNS := doc/runs
 
 
-.PHONY: all help netlists logic build layout layout-plots block test signoff check demo trim overrange spare crossings gradient plots clean
+.PHONY: all help netlists logic build layout layout-plots flow block test signoff check demo trim overrange spare crossings gradient plots clean
 
 all: build
 
@@ -21,7 +21,8 @@ help:
 	@echo "make build      netlists from xschem and the compiled logic"
 	@echo "make layout     GDS of every drawn block (layout/*.tcl) in build/layout"
 	@echo "make layout-plots  doc/plots/layout_CELL.png from those GDS"
-	@echo "make test       pytest: measurement code and the logic"
+	@echo "make flow       the logic through the stock OpenROAD flow (build/flow), doc/plots/layout_logic.png"
+	@echo "make test       pytest: the measurement code"
 	@echo "make signoff    signoff run on each configuration in signoff/, then the pending list"
 	@echo "make check      build, test, signoff (what CI runs)"
 	@echo "make demo       the whole channel at 5 uA, typical: count, and doc/plots/demo_5u.png"
@@ -71,6 +72,13 @@ $(BUILD)/logic/alacount_logic.vvp: rtl/alacount_logic.sv
 logic: $(BUILD)/logic/alacount_logic.vvp
 
 build: netlists logic layout
+
+# ---- the logic through the stock OpenROAD flow, sky130hd ------------------------------
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/alacount_logic/base/6_final.gds
+
+flow:
+	flow/run.sh
+	$(or $(PYTHON_EXE),$(PY)) meas/plot_layout.py $(FLOW_GDS) doc/plots/layout_logic.png 600
 
 # ---- tests and sign-off -----------------------------------------------------------------
 test: build
