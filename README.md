@@ -11,8 +11,9 @@ a tester can check the whole channel (count 30 to 34, pass flag) without a preci
 
 Every block is transistors. The OTA, the DAC and the test branch are drawn in Magic (one Tcl
 script a block, in layout/) and the channel is signed off on their extracted netlists; the
-comparator, the bias tree, Cint and the top level are schematic. The real-number model, the
-logic's sign-off benches and its OpenROAD flow are not built yet (signoff/pending).
+comparator, the bias tree, Cint and the top level are schematic. The logic is checked by its
+own Icarus bench and placed and routed by the stock OpenROAD flow (sky130hd). The real-number
+model is not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -75,8 +76,9 @@ What is not met or not built is listed in signoff/pending, which CI prints.
 ## Commands
 
 This project needs `signoff`, the project's sign-off tool (on this machine's PATH), with
-ngspice, xschem, Magic, Icarus Verilog and the sky130A kit under $PDK_ROOT, and Python 3 with
-numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+ngspice, xschem, Magic, Icarus Verilog, the sky130A kit under $PDK_ROOT, the OpenROAD flow
+scripts under $FLOW_HOME (with Yosys, OpenROAD and KLayout), and Python 3 with numpy, scipy,
+matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the whole channel at 5 uA at the typical corner (prints the count and writes
@@ -91,6 +93,7 @@ runs of 2026-12-21):
     make check
 
 Other targets (`make help`): `make layout` (GDS and centroids of the drawn blocks),
+`make flow` (the logic through the OpenROAD flow, about 3 minutes, and its layout picture),
 `make block BENCH=ota_ac CORNER=ss_cold` (one block bench at one corner), and the recorded
 runs `make trim`, `make spare`, `make overrange`, `make gradient` and `make crossings`,
 whose results are committed in doc/runs/.
