@@ -1,0 +1,260 @@
+"""Runs the real-number model: its block parameters at this corner, the model in Icarus, and
+the figures of the model and conv benches.
+
+  python3 model/model.py bench    block parameters, then INL over 1 to 95 % of full scale
+  python3 model/model.py conv     the transistor channel (benches/conv.sp), the block
+                                  parameters and the model at the same input and start
+  python3 model/model.py nominal FILE   a typical parameter set (for the logic bench and tests)
+Both run as signoff command benches: SIGNOFF_HEADER and SIGNOFF_NETLIST give the kit and the
+cells, the current folder is the run's own, and every figure is printed as "name = value".
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopfit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FULL_SCALE = 10e-6
+PERIOD = 100e-9
+FIRST_FALL = 1.075e-6      # first falling clock edge of benches/channel.inc
+CONV_WINDOW = 256
+INL_WINDOW = 65536
+INL_INPUTS = np.linspace(0.01, 0.95, 50) * FULL_SCALE
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ---- parameter file --------------------------------------------------------------------------
+def write_params(values, path, title):
+    with open(path, "w") as f:
+        f.write(f"# {title}\n")
+        for name, value in values.items():
+            if not np.isfinite(value):
+                raise ValueError(f"parameter {name} is not a finite number: {value}")
+            f.write(f"{name} = {value:.10g}\n")
+
+
+def read_params(path):
+    values = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            m = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
+            if not m:
+                raise ValueError(f"{path}:{number}: garbled line: {line}")
+            name, text = m.groups()
+            if name in values:
+                raise ValueError(f"{path}:{number}: {name} given twice")
+            value = float(text)
+            if not np.isfinite(value):
+                raise ValueError(f"{path}:{number}: {name} is not a finite number")
+            values[name] = value
+    return values
+
+
+# ---- Icarus ----------------------------------------------------------------------------------
+def compile_bench(folder):
+    vvp = Path(folder) / "tb_model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "tb_model",
+                    str(ROOT / "model/tb_model.sv"), str(ROOT / "model/alacount_model.sv"),
+                    str(ROOT / "rtl/alacount_logic.sv")], check=True)
+    return vvp
+
+
+def vvp_run(vvp, args):
+    r = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True)
+    if r.returncode != 0 or "FATAL" in r.stdout or "FATAL" in r.stderr:
+        raise RuntimeError(f"vvp failed:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+    return r.stdout
+
+
+def run_long(vvp, params, currents, window, folder, seed=1):
+    inputs = Path(folder) / "model_inputs.txt"
+    inputs.write_text("".join(f"{i:.9e}\n" for i in currents))
+    out = vvp_run(vvp, [f"+mode=long", f"+window={window}", f"+inputs={inputs}",
+                        f"+params={params}", f"+seed={seed}"])
+    rows = re.findall(r"^iin = (\S+) count = (\d+) on_events = (\d+)$", out, re.M)
+    if len(rows) != len(currents):
+        raise RuntimeError(f"the model gave {len(rows)} of {len(currents)} windows:\n{out[-2000:]}")
+    return np.array([int(r[1]) for r in rows]), np.array([int(r[2]) for r in rows])
+
+
+def run_conv(vvp, params, iin, seed=1):
+    """The model sequenced by the logic as in conv: count, and the window's bits with the one
+    before it."""
+    out = vvp_run(vvp, ["+mode=conv", f"+iin={iin:.9e}", f"+params={params}", f"+seed={seed}"])
+    m = re.search(r"^count = (\d+)$", out, re.M)
+    rows = re.findall(r"^bit \d+ ([01]) ([01x])$", out, re.M)
+    if not m or not rows:
+        raise RuntimeError(f"the model printed no count:\n{out[-2000:]}")
+    first_valid = next((i for i, r in enumerate(rows) if r[1] == "1"), None)
+    if first_valid is None or first_valid < CONV_WINDOW + 1:
+        raise RuntimeError("the model's logic gave no window")
+    bits = [int(r[0]) for r in rows[first_valid - CONV_WINDOW - 1:first_valid]]
+    return int(m.group(1)), np.array(bits)
+
+
+# ---- figures ---------------------------------------------------------------------------------
+def on_events(bits):
+    """DAC on-events of a window: ones that follow a zero; bits[0] is the bit before it."""
+    bits = np.asarray(bits)
+    return int(np.sum((bits[1:] == 1) & (bits[:-1] == 0)))
+
+
+def inl_pct_fs(currents, counts, window):
+    """Largest distance of the counts from the line through the first and last points, in %
+    of the window."""
+    currents = np.asarray(currents, float)
+    counts = np.asarray(counts, float)
+    if len(currents) < 3 or len(currents) != len(counts):
+        raise ValueError("INL needs at least three points, one count each")
+    slope = (counts[-1] - counts[0]) / (currents[-1] - currents[0])
+    line = counts[0] + slope * (currents - currents[0])
+    return float(np.max(np.abs(counts - line)) / window * 100)
+
+
+def circuit_bits(wave_path, logic_path, vdd):
+    """The transistor channel's window as the logic sampled it: q at the 257 falling clock
+    edges up to the one that set valid first."""
+    logic = np.loadtxt(logic_path)
+    t_logic, valid = logic[:, 0], logic[:, 3]
+    high = np.nonzero(valid > vdd / 2)[0]
+    if len(high) == 0:
+        raise ValueError(f"{logic_path}: valid never rises")
+    t_valid = t_logic[high[0]]
+    last_edge = FIRST_FALL + np.floor((t_valid - FIRST_FALL) / PERIOD) * PERIOD
+    if t_valid - last_edge < 0.2e-9:
+        last_edge -= PERIOD
+    edges = last_edge - PERIOD * np.arange(CONV_WINDOW, -1, -1)
+    wave = np.loadtxt(wave_path)
+    q = np.interp(edges + 1e-9, wave[:, 0], wave[:, 3])
+    return (q > vdd / 2).astype(int)
+
+
+# ---- block parameters ------------------------------------------------------------------------
+def block_params(folder, corner):
+    """Every parameter bench at this corner, then the loop fit: params.txt in folder."""
+    import params
+    values = params.run_all(folder)
+    gain = values["ota_gain"]
+    fitted, rms_mv = loopfit.fit(Path(folder) / "loop_wave.txt", gain)
+    if rms_mv > 2.0:
+        raise RuntimeError(f"the loop fit misses the bench by {rms_mv:.2f} mV rms")
+    for name in loopfit.NAMES:
+        print(f"loop_{name} = {fitted[name]:.4g}")
+    print(f"loop_fit_rms_mv = {rms_mv:.3g}")
+    values.update(loopfit.matrices(fitted, gain))
+    path = Path(folder) / "params.txt"
+    write_params(values, path, f"block parameters at {corner} (model/model.py)")
+    return path
+
+
+# ---- a typical parameter set ------------------------------------------------------------------
+# The loop network as fitted at tt (model/decks/loop.sp, extracted OTA), an ideal DAC and
+# comparator: the logic bench and the model's tests run on it.
+TYPICAL_LOOP = dict(c_sum=30e-15, r_switch=1.41e3, gm=278e-6, tau_ota=2.07e-9, c_out=1.34e-12,
+                    cint=5.04e-12)
+TYPICAL_GAIN = 1700.0
+
+
+def typical_params(**changes):
+    values = dict(idac_a=FULL_SCALE, gdac_s=0.0, ileak_a=0.0, qerr_c=0.0, qnoise_c=0.0,
+                  vos_v=0.0, vout_min_v=0.55, vout_max_v=1.2, vs_start_v=0.0, vo_start_v=0.0,
+                  ota_gain=TYPICAL_GAIN)
+    for mv in (1, 3, 10, 30, 100):
+        values[f"tq_rise_s_{mv}m"] = 2e-9
+        values[f"tq_fall_s_{mv}m"] = 2e-9
+    values.update(changes)
+    values.update(loopfit.matrices(TYPICAL_LOOP, values["ota_gain"]))
+    return values
+
+
+def nominal():
+    if len(sys.argv) != 3:
+        fail("usage: model.py nominal FILE")
+    write_params(typical_params(), sys.argv[2],
+                 "typical loop, ideal DAC and comparator; generated by model/model.py nominal")
+
+
+# ---- command benches -------------------------------------------------------------------------
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set: run this as a signoff command bench")
+    return value
+
+
+def bench():
+    corner = env("SIGNOFF_CORNER")
+    folder = Path.cwd()
+    params = block_params(folder, corner)
+    vvp = compile_bench(folder)
+    counts, _ = run_long(vvp, params, INL_INPUTS, INL_WINDOW, folder)
+    with open(folder / "model_inl.txt", "w") as f:
+        f.write("# iin_a count (model, 65536 clocks)\n")
+        for i, c in zip(INL_INPUTS, counts):
+            f.write(f"{i:.6e} {c}\n")
+    print(f"inl_pct_fs = {inl_pct_fs(INL_INPUTS, counts, INL_WINDOW):.4f}")
+
+
+def conv_deck(iin):
+    text = (ROOT / "benches/conv.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    return (f"{title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+            f".param iin={iin:.9e}\n{body}")
+
+
+def conv():
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    iin = float(env("SIGNOFF_IIN").replace("u", "e-6"))
+    folder = Path.cwd()
+
+    # transistors
+    (folder / "conv.sp").write_text(conv_deck(iin))
+    r = subprocess.run(["ngspice", "-b", "conv.sp"], capture_output=True, text=True)
+    (folder / "conv.log").write_text(r.stdout + r.stderr)
+    figures = dict(re.findall(r"^(count|err_counts|pavdd_uw) = (\S+)$", r.stdout, re.M))
+    if r.returncode != 0 or len(figures) != 3:
+        fail(f"the transistor run failed or printed no count (conv.log)")
+    for name in ("count", "err_counts", "pavdd_uw"):
+        print(f"{name} = {figures[name]}")
+    count_circuit = int(round(float(figures["count"])))
+    bits = circuit_bits(folder / "conv_wave.txt", folder / "conv_logic.txt", vdd)
+    if bits[1:].sum() != count_circuit:
+        fail(f"the sampled window has {bits[1:].sum()} ones, the logic counted {count_circuit}")
+    on_circuit = on_events(bits)
+
+    # model
+    params = block_params(folder, corner)
+    vvp = compile_bench(folder)
+    count_model, bits_model = run_conv(vvp, params, iin)
+    on_model = on_events(bits_model)
+    print(f"count_model = {count_model}")
+    print(f"diff_counts = {count_model - count_circuit}")
+    print(f"on_events_circuit = {on_circuit}")
+    print(f"on_events_model = {on_model}")
+    print(f"on_events_err_pct = {(on_model - on_circuit) / max(on_circuit, 1) * 100:.2f}")
+    print(f"bits_circuit = {''.join(map(str, bits[1:]))}", file=sys.stderr)
+    print(f"bits_model   = {''.join(map(str, bits_model[1:]))}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    commands = {"bench": bench, "conv": conv, "nominal": nominal}
+    if len(sys.argv) < 2 or sys.argv[1] not in commands:
+        fail("usage: model.py bench|conv|nominal FILE")
+    try:
+        commands[sys.argv[1]]()
+    except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as e:
+        fail(str(e))
