@@ -195,9 +195,16 @@ def env(name):
     return value
 
 
+def run_folder():
+    """signoff starts a command in the project's root: work in the run's own folder."""
+    folder = Path(env("SIGNOFF_DIR"))
+    os.chdir(folder)
+    return folder
+
+
 def bench():
     corner = env("SIGNOFF_CORNER")
-    folder = Path.cwd()
+    folder = run_folder()
     params = block_params(folder, corner)
     vvp = compile_bench(folder)
     counts, _ = run_long(vvp, params, INL_INPUTS, INL_WINDOW, folder)
@@ -219,7 +226,7 @@ def conv():
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     iin = float(env("SIGNOFF_IIN").replace("u", "e-6"))
-    folder = Path.cwd()
+    folder = run_folder()
 
     # transistors
     (folder / "conv.sp").write_text(conv_deck(iin))
@@ -246,8 +253,8 @@ def conv():
     print(f"on_events_circuit = {on_circuit}")
     print(f"on_events_model = {on_model}")
     print(f"on_events_err_pct = {(on_model - on_circuit) / max(on_circuit, 1) * 100:.2f}")
-    print(f"bits_circuit = {''.join(map(str, bits[1:]))}", file=sys.stderr)
-    print(f"bits_model   = {''.join(map(str, bits_model[1:]))}", file=sys.stderr)
+    print(f"circuit bits: {''.join(map(str, bits[1:]))}", file=sys.stderr)
+    print(f"model bits:   {''.join(map(str, bits_model[1:]))}", file=sys.stderr)
 
 
 if __name__ == "__main__":
