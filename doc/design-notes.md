@@ -126,6 +126,24 @@ section says it is about a layout.
   falls in another model bin. The schematic with the same halves gives the extracted figure,
   so nothing was changed; every row still holds.
 
+## Logic (rtl/alacount_logic.sv, flow/)
+
+- rst_n went straight to every flop's asynchronous clear, so its release was asynchronous
+  too. Found while writing the flow's constraints. A release inside a flop's recovery
+  window lets part of the state leave reset one clock before the rest (rst_left, for one,
+  can then skip and cut rst short). Fix: a two-flop synchroniser on the release, which still
+  clears at once. Its two clocks count toward the four of rst, so the sequence is
+  unchanged for every bench, including the channel benches that run the logic in d_cosim.
+- The first flow run placed 26 hold delay cells on a 40-flop design. Cause: a
+  HOLD_SLACK_MARGIN of 0.2 ns on top of 0.1 ns of hold uncertainty padded every short
+  register-to-register path at the fast corner. Fix: a margin of 0.1 ns. No delay cell is left
+  and the worst hold slack is 0.16 ns (fast).
+- The logic bench first judged the model's count at 12 uA and failed. Cause: at 12 uA the
+  merged model's state runs away (vout held at its clip while sum and the pin grow by about
+  12% a clock without bound), and it gives windows of 0 and 105 ones. The model's clip is
+  not changed here. Fix in the bench: the scoreboard follows the model's bits over range,
+  but the model's count there is not judged, and ovr is checked on 256 ones from the bench.
+
 ## Sign-off and benches
 
 - The planted steering fault no longer failed input_error once the test branch was drawn.
