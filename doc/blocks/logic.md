@@ -131,7 +131,7 @@ Results of the run above (`make flow` gave the same figures):
 | standard cells | 259: 40 flip-flops, 114 gates and inverters, 24 port and repair buffers, 11 clock buffers and inverters, 70 taps |
 | cell area | 2387 um2 |
 | die | 76.6 x 76.6 um (core 5238 um2) |
-| flow time | 155 to 173 s (about 3 minutes) on two cores |
+| flow time | 155 to 183 s (about 3 minutes) on two cores |
 
 The worst setup slack that the row sees, 9.28 ns, is the bound on the asynchronous inputs;
 every clocked path has more than 26 ns.
