@@ -13,7 +13,10 @@ SWEEPS := benches/sweeps.toml
 RUNS := doc/runs
 
 
-.PHONY: all help netlists logic build layout layout-plots flow block test signoff check demo trim overrange spare crossings gradient plots clean
+comma := ,
+space := $(subst ,, )
+
+.PHONY: all help netlists logic build layout layout-plots flow block test signoff check demo trim overrange spare crossings gradient plots model-plots clean
 
 all: build
 
@@ -27,6 +30,7 @@ help:
 	@echo "make check      build, test, signoff (what CI runs)"
 	@echo "make demo       the whole channel at 5 uA, typical: count, and doc/plots/demo_5u.png"
 	@echo "make plots      doc/plots/conversion.png from the last make signoff"
+	@echo "make model-plots  the model bench at each corner: doc/plots/model_transfer.png, model_inl.png"
 	@echo "make trim       trim sweep, codes 0..15, each corner (review R2): doc/runs/trim.txt"
 	@echo "make overrange  12 uA for two windows, then 9 uA, tt (review R1): doc/runs/overrange.txt"
 	@echo "make spare      test leg's spare, bias currents, each corner (R5, R7): doc/runs/spare.txt"
@@ -138,6 +142,12 @@ crossings: build
 # linear gradients over the drawn positions (dac, and testbranch once drawn), tt
 gradient: build layout
 	$(PY) meas/gradient.py $(RUNS)/gradient.txt
+
+# the model's transfer curve and INL at each corner (its block parameters from each corner)
+MODEL_RUNS := $(BUILD)/signoff/alacount.sim.model/spec/model
+model-plots: build
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 | tee $(BUILD)/model.log
+	$(PY) meas/plot_model.py doc/plots/model $(foreach c,$(CORNERS),$(c)=$(MODEL_RUNS)/$(c)/model_inl.txt)
 
 # the datasheet's conversion plot, from the last `make signoff` (doc/plots/conversion.png)
 plots:

@@ -37,6 +37,7 @@ module alacount_model (
   real    vout, overdrive, delay;
   real    t_last;
   logic   bit_on, next_bit;
+  int     railed;          // -1: vout at its lower rail, +1: at its upper rail
   int     on_events;
   int     seed;
   string  params_path;
@@ -127,6 +128,15 @@ module alacount_model (
     int steps, m, g;
     m = 16 * mode;
     g = 4 * mode;
+    // vout held at a rail: the OTA moves no charge, sum and the pin take the input alone
+    if (railed != 0 && x[0] * railed < 0) begin
+      x[0] += (i_sum + i_pin) * dt * 1e-9 / (c_node + cint);
+      x[1] = x[0];
+      x[3] = x[0];
+      if (x[0] * railed >= 0) railed = 0;
+      return;
+    end
+    railed = 0;
     if (dt > PERIOD_NS - 0.01 && dt < PERIOD_NS + 0.01) begin
       y[0] = phi[m+0]*x[0] + phi[m+1]*x[1] + phi[m+2]*x[2] + phi[m+3]*x[3]
            + gam_sum[g+0]*i_sum + gam_pin[g+0]*i_pin;
@@ -154,16 +164,24 @@ module alacount_model (
     clip();
   endtask
 
-  // vout at the OTA's swing: the charge Cint could not take stays on sum and the pin
+  // vout at the OTA's swing: the charge Cint could not take stays on sum and the pin, and the
+  // OTA stays at its rail until sum crosses vref again
   task clip;
     real excess;
     excess = 0.0;
-    if (x[2] < vout_min) excess = x[2] - vout_min;
-    if (x[2] > vout_max) excess = x[2] - vout_max;
+    if (x[2] < vout_min) begin
+      excess = x[2] - vout_min;
+      railed = -1;
+    end
+    if (x[2] > vout_max) begin
+      excess = x[2] - vout_max;
+      railed = 1;
+    end
     if (excess != 0.0) begin
       x[2] -= excess;
-      x[0] -= excess * cint / c_node;
-      x[1] -= excess * cint / c_node;
+      x[0] -= excess * cint / (c_node + cint);
+      x[1] = x[0];
+      x[3] = x[0];
     end
   endtask
 
@@ -198,6 +216,7 @@ module alacount_model (
     x[2] = vo_start;
     x[3] = vs_start;
     bit_on = 1'b0;
+    railed = 0;
     q <= 1'b0;
     t_last = $realtime;
   endtask

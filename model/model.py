@@ -95,7 +95,7 @@ def run_conv(vvp, params, iin, seed=1):
     before it."""
     out = vvp_run(vvp, ["+mode=conv", f"+iin={iin:.9e}", f"+params={params}", f"+seed={seed}"])
     m = re.search(r"^count = (\d+)$", out, re.M)
-    rows = re.findall(r"^bit \d+ ([01]) ([01x])$", out, re.M)
+    rows = re.findall(r"^bit \d+ ([01]) ([01x]) \S+$", out, re.M)
     if not m or not rows:
         raise RuntimeError(f"the model printed no count:\n{out[-2000:]}")
     first_valid = next((i for i, r in enumerate(rows) if r[1] == "1"), None)

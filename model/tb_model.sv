@@ -83,5 +83,5 @@ module tb_model;
 
   // conv mode: every bit the logic sampled, for the on-events of the window
   always @(negedge clk)
-    if (sequenced && !rst) $display("bit %0t %0d %0d", $time, q, valid);
+    if (sequenced && !rst) $display("bit %0t %0d %0d %.6f", $time, q, valid, model.vout);
 endmodule

@@ -55,3 +55,25 @@ def test_short_wave_fails(tmp_path):
     w.write_text("0 0.9 0 0\n")
     with pytest.raises(ValueError):
         plot_conv.read_wave(str(w))
+
+
+def test_model_inl_endpoint_line_known_bow(tmp_path):
+    from meas import plot_model
+    iin = np.linspace(0, 1e-5, 11)
+    count = 6553.6e6 * iin + 655.36 * np.sin(np.pi * iin / 1e-5)   # 1 % FS bow, mid-scale
+    p = tmp_path / "m.txt"
+    np.savetxt(p, np.column_stack([iin, count]))
+    x, c = plot_model.read_inl(str(p))
+    inl = plot_model.endpoint_inl(x, c)
+    assert inl[5] == pytest.approx(1.0, rel=1e-6)
+    assert inl[0] == pytest.approx(0) and inl[-1] == pytest.approx(0)
+
+
+def test_model_inl_garbled_fails(tmp_path):
+    from meas import plot_model
+    p = tmp_path / "m.txt"
+    p.write_text("1e-6 10 3\n2e-6 20 4\n3e-6 30 5\n")
+    with pytest.raises(ValueError):
+        plot_model.read_inl(str(p))
+    with pytest.raises(OSError):
+        plot_model.read_inl(str(tmp_path / "none.txt"))
