@@ -180,3 +180,15 @@ section says it is about a layout.
   and 0.9 uV at tt.
 - Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
   which the clock and comparator edges still break up; a conv run takes about a third less.
+
+## Model parameters (model/params.py, model/decks/)
+
+- ota.sp took 1 to 2 minutes a corner under `signoff sim` (10 s by plain ngspice), with
+  its swing found by DC sweeps of a servoed OTA. Cause: in the HSPICE compatibility mode of
+  the sign-off's ngspice start-up, a DC sweep solves each point from scratch, and one
+  operating point of the extracted OTA takes about 480 Newton iterations and a round of gmin
+  stepping (9 iterations for the schematic). A copy of the extracted OTA with the drain and
+  source of 31 devices put back in the schematic's order took 9 again, so the orientation
+  that the extraction writes is what ngspice converges slowly on. Fix: the swing is taken
+  from two 100 us transient ramps, each time step starting from the last. The deck takes
+  about 6 s a corner, and its edges agree with the DC sweep's within 3 mV.
