@@ -18,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopfit  # noqa: E402
+import params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 10e-6
@@ -145,7 +146,6 @@ def circuit_bits(wave_path, logic_path, vdd):
 # ---- block parameters ------------------------------------------------------------------------
 def block_params(folder, corner):
     """Every parameter bench at this corner, then the loop fit: params.txt in folder."""
-    import params
     values = params.run_all(folder)
     gain = values["ota_gain"]
     fitted, rms_mv = loopfit.fit(Path(folder) / "loop_wave.txt", gain)
@@ -205,9 +205,9 @@ def run_folder():
 def bench():
     corner = env("SIGNOFF_CORNER")
     folder = run_folder()
-    params = block_params(folder, corner)
+    params_path = block_params(folder, corner)
     vvp = compile_bench(folder)
-    counts, _ = run_long(vvp, params, INL_INPUTS, INL_WINDOW, folder)
+    counts, _ = run_long(vvp, params_path, INL_INPUTS, INL_WINDOW, folder)
     with open(folder / "model_inl.txt", "w") as f:
         f.write("# iin_a count (model, 65536 clocks)\n")
         for i, c in zip(INL_INPUTS, counts):
@@ -244,9 +244,9 @@ def conv():
     on_circuit = on_events(bits)
 
     # model
-    params = block_params(folder, corner)
+    params_path = block_params(folder, corner)
     vvp = compile_bench(folder)
-    count_model, bits_model = run_conv(vvp, params, iin)
+    count_model, bits_model = run_conv(vvp, params_path, iin)
     on_model = on_events(bits_model)
     print(f"count_model = {count_model}")
     print(f"diff_counts = {count_model - count_circuit}")
@@ -263,5 +263,6 @@ if __name__ == "__main__":
         fail("usage: model.py bench|conv|nominal FILE")
     try:
         commands[sys.argv[1]]()
-    except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as e:
+    except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError,
+            params.ParamError) as e:
         fail(str(e))
