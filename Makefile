@@ -88,12 +88,22 @@ flow:
 test: build
 	$(PY) -m pytest -q tests
 
+# The channel's configuration takes six cores; the drawn blocks' own configurations run one
+# after another on the other two, beside it, because their few long DC sweeps would leave
+# most cores idle. Each run's output is printed when both are done.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build layout
-	@for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
-	done
-	@echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending
+	@mkdir -p $(BUILD)/logs
+	@{ signoff run -j 6 $(CONFIG) > $(BUILD)/logs/alacount.log 2>&1; echo $$? > $(BUILD)/logs/alacount.rc; } & \
+	{ for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
+	    signoff run -j 2 $$c > $(BUILD)/logs/$$n.log 2>&1; echo $$? > $(BUILD)/logs/$$n.rc; done; } & \
+	wait; status=0; \
+	for c in $(CONFIG) $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat $(BUILD)/logs/$$n.log; \
+	  [ "$$(cat $(BUILD)/logs/$$n.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending; \
+	exit $$status
 
 check: build test signoff
 
