@@ -7,7 +7,8 @@
 // theirs. On each rising clock edge the model moves x over the past period with the currents of
 // that period, decides bit = vout < vos, and starts the DAC for the new period after the
 // comparator's delay at that overdrive; each on-event adds the DAC's per-pulse charge error, and
-// each clock a seeded noise charge. vout clips at the OTA's swing, and the charge it cannot
+// each clock a seeded noise charge. While it converts, a steady current carries what the
+// running loop loses beyond that per-pulse error (the loop-DAC bench). vout clips at the OTA's swing, and the charge it cannot
 // take then stays on sum and the sensor.
 `timescale 1ns / 1ps
 
@@ -24,7 +25,7 @@ module alacount_model (
   localparam int  MAXLINES = 400;
 
   // block parameters
-  real idac, gdac, ileak, qerr, qnoise, vos, vout_min, vout_max, cint, c_node;
+  real idac, gdac, ileak, iloop, qerr, qnoise, vos, vout_min, vout_max, cint, c_node;
   real vs_start, vo_start;
   real overdrive_v[NOVER], tq_rise[NOVER], tq_fall[NOVER];
   // network matrices, index [mode*16 + 4*i + j], mode 1 = pin parked
@@ -88,6 +89,7 @@ module alacount_model (
     idac = get("idac_a");
     gdac = get("gdac_s");
     ileak = get("ileak_a");
+    iloop = get("iloop_a");
     qerr = get("qerr_c");
     qnoise = get("qnoise_c");
     vos = get("vos_v");
@@ -206,8 +208,10 @@ module alacount_model (
                          : (1 - w) * tq_fall[k] + w * tq_fall[k+1]);
   endfunction
 
+  // iloop: the steady error of the running loop beyond the DAC's own per-pulse charge
   function real sum_current;
-    return ileak + (tm ? idac / 8.0 : 0.0) - (bit_on ? idac + gdac * x[0] : 0.0);
+    return ileak + (hold ? 0.0 : iloop) + (tm ? idac / 8.0 : 0.0)
+           - (bit_on ? idac + gdac * x[0] : 0.0);
   endfunction
 
   task restart;

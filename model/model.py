@@ -143,6 +143,23 @@ def circuit_bits(wave_path, logic_path, vdd):
     return (q > vdd / 2).astype(int)
 
 
+def loop_pulse_charges(values):
+    """Charge into sum per on-event in the loop-DAC bench, patterns 1010 and 1100 at 5 uA:
+    the change of Cint's charge per pattern period, less what an exact 10 uA DAC would not
+    have left (idac_a's own error, which the model carries itself)."""
+    cint, idac = values["cint_f"], values["idac_a"]
+    alternate = cint * values["dvint_alt_v"] - (FULL_SCALE - idac) * PERIOD
+    pairs = cint * values["dvint_pair_v"] - 2 * (FULL_SCALE - idac) * PERIOD
+    return alternate, pairs
+
+
+def loop_current(values):
+    """The running loop's steady error current at the 1100 pattern (one on-event in four
+    clocks), beyond the DAC's own per-pulse charge (qerr_c), which the model adds itself."""
+    _, pairs = loop_pulse_charges(values)
+    return (pairs + values["qerr_c"]) / (4 * PERIOD)
+
+
 # ---- block parameters ------------------------------------------------------------------------
 def block_params(folder, corner):
     """Every parameter bench at this corner, then the loop fit: params.txt in folder."""
@@ -155,6 +172,11 @@ def block_params(folder, corner):
         print(f"loop_{name} = {fitted[name]:.4g}")
     print(f"loop_fit_rms_mv = {rms_mv:.3g}")
     values.update(loopfit.matrices(fitted, gain))
+    values["iloop_a"] = loop_current(values)
+    alternate, pairs = loop_pulse_charges(values)
+    print(f"loop_pulse_1010_fc = {alternate * 1e15:.3g}")
+    print(f"loop_pulse_1100_fc = {pairs * 1e15:.3g}")
+    print(f"iloop_na = {values['iloop_a'] * 1e9:.4g}")
     path = Path(folder) / "params.txt"
     write_params(values, path, f"block parameters at {corner} (model/model.py)")
     return path
@@ -169,7 +191,7 @@ TYPICAL_GAIN = 1700.0
 
 
 def typical_params(**changes):
-    values = dict(idac_a=FULL_SCALE, gdac_s=0.0, ileak_a=0.0, qerr_c=0.0, qnoise_c=0.0,
+    values = dict(idac_a=FULL_SCALE, gdac_s=0.0, ileak_a=0.0, iloop_a=0.0, qerr_c=0.0, qnoise_c=0.0,
                   vos_v=0.0, vout_min_v=0.55, vout_max_v=1.2, vs_start_v=0.0, vo_start_v=0.0,
                   ota_gain=TYPICAL_GAIN)
     for mv in (1, 3, 10, 30, 100):

@@ -169,3 +169,21 @@ def test_model_refuses_a_garbled_file(vvp, tmp_path):
     (tmp_path / "p.txt").write_text("idac_a = 1e-5\nthis is not a parameter\n")
     with pytest.raises(RuntimeError):
         model.run_long(vvp, tmp_path / "p.txt", [1e-6], 256, tmp_path)
+
+
+# ---- the loop-DAC bench ----------------------------------------------------------------------
+def test_loop_pulse_charges_and_current_known_answer():
+    values = dict(cint_f=5e-12, idac_a=10e-6, dvint_alt_v=2e-3, dvint_pair_v=1e-3, qerr_c=-1e-15)
+    alternate, pairs = model.loop_pulse_charges(values)
+    assert alternate == pytest.approx(10e-15)
+    assert pairs == pytest.approx(5e-15)
+    # 5 fC a pattern period of four clocks, of which the DAC's own -1 fC (it removes 1 fC less)
+    assert model.loop_current(values) == pytest.approx(4e-15 / 400e-9)
+
+
+def test_loop_pulse_charges_leave_out_the_dac_full_scale():
+    # a DAC 0.1 % low leaves 1 fC a pulse on Cint by itself: that part is idac_a's, not the loop's
+    values = dict(cint_f=5e-12, idac_a=9.99e-6, dvint_alt_v=0.2e-3, dvint_pair_v=0.4e-3, qerr_c=0.0)
+    alternate, pairs = model.loop_pulse_charges(values)
+    assert alternate == pytest.approx(0, abs=1e-20)
+    assert pairs == pytest.approx(0, abs=1e-20)
