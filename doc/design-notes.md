@@ -210,3 +210,32 @@ section says it is about a layout.
   that the extraction writes is what ngspice converges slowly on. Fix: the swing is taken
   from two 100 us transient ramps, each time step starting from the last. The deck takes
   about 6 s a corner, and its edges agree with the DC sweep's within 3 mV.
+
+## The real-number model (model/)
+
+- The first model ran 15,000 clocks a second in Icarus, so the model bench's 50 windows of
+  65536 clocks took four minutes a corner. Cause: Icarus allocates an automatic task's
+  variables on every call, and the loop's 4 x 4 product ran in nested loops. Fix: static
+  tasks and the product written out; 47,000 clocks a second, about 70 s for the 50 windows.
+- The first model, fitted to the loop bench but with an exact 10 uA DAC, stayed in the
+  111000 pattern at 5 uA for the whole window, while the transistors left it after about 30
+  clocks for 1100 (on-events 42 against 62 at tt). The transistors' vout at the decisions
+  drifts by about 0.2 mV a clock: the running loop leaves 1 to 1.5 fC a clock on Cint more
+  than the DAC's own per-pulse figure says. A model with a perfect DAC never drifts, so it
+  never leaves the first limit cycle it falls into. Fix: model/decks/loopdac.sp runs the
+  real core on a fixed DAC pattern (1010, then 1100, at 5 uA) and measures the charge left
+  on Cint; the model carries the 1100 figure, less the DAC's own per-pulse charge, as a
+  steady current while it converts (iloop_a). The bench also shows that this charge depends
+  on the pattern (9.1 fC per on-event at 1010, 5.0 fC at 1100, tt): the model does not
+  carry that dependence, so its INL does not contain it.
+- The model's vout ran away at 12 uA: once vout clipped, the charge put back on sum moved
+  the OTA's internal state further each clock, and sum and the pin grew by about 12% a
+  clock (found by the logic bench). Fix: a railed OTA moves no charge; sum and the pin take
+  the input alone until sum crosses vref, and the loop's matrices take over again.
+- signoff starts a command bench in the project's root, not in its run folder: the first
+  conv command wrote its deck, waveforms and parameter file into the root. Fix: model.py
+  changes to $SIGNOFF_DIR first.
+- The model's own test first asked an ideal DAC for counts within one of ideal and INL
+  under one count at 65536 clocks; it read 1.28 counts off and 1.85 counts of INL. A
+  window's count is fixed only to within a count by the integrator's state at each end, so
+  the endpoint line can leave two counts with a perfect DAC. The test asks for under two.
