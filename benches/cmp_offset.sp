@@ -1,8 +1,8 @@
 Alacount cmp_offset: comparator trip point with mismatch, one draw a run
 * The comparator (StrongARM and SR latch) among its neighbours from the top, the set-up of
 * benches/comparator.inc. d = vref - vout, with vout the integrator output's average level.
-* From clock 5, d searches the trip point (d falls while q = 1, rises while q = 0) in steps
-* of about 32 mV x 0.6^j on decisions 5..22, which reaches 90 mV either way and ends in
+* From clock 2, d searches the trip point (d falls while q = 1, rises while q = 0) in steps
+* of about 32 mV x 0.6^j on decisions 2..19, which reaches 90 mV either way and ends in
 * steps of 5 uV. The trip point is the middle of the narrowest bracket. Near the trip point
 * a decision can depend on the one before by some 20 uV (the kickback has not settled a
 * period later), so brackets that overlap by up to 0.1 mV are taken.
@@ -11,15 +11,15 @@ Alacount cmp_offset: comparator trip point with mismatch, one draw a run
 .include $ROOT/spice/comparator.spice
 .include $ROOT/benches/comparator.inc
 
-Bkk kk 0 V = time < 0.575u ? 0 : 320u*pow(0.6, floor((time - 0.575u)/100n))
+Bkk kk 0 V = time < 0.275u ? 0 : 320u*pow(0.6, floor((time - 0.275u)/100n))
 Bd d 0 V = v(dtr)
 
 .control
 set num_threads=1
 save v(q) v(d) v(voi) v(avdd)
-tran 1n 2.3u
+tran 1n 2.0u
 let tend = time[length(time) - 1]
-if tend lt 2.29e-6
+if tend lt 1.99e-6
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
@@ -28,8 +28,8 @@ meas tran vdd_v find v(avdd) at=1u
 let ok = 1
 let lo = -1
 let hi = 1
-let k = 5
-while k lt 23
+let k = 2
+while k lt 20
   let ts = k*100e-9 + 49e-9
   let tq = k*100e-9 + 95e-9
   let dk = 99
@@ -50,7 +50,7 @@ while k lt 23
   end
   let k = k + 1
 end
-meas tran voi_avg avg v(voi) from=0.55u to=2.25u
+meas tran voi_avg avg v(voi) from=0.25u to=1.95u
 let cmp_offset_mv = -1000*((lo + hi)/2 + 0.9 - voi_avg)
 let gap_uv = (hi - lo)*1e6
 echo "trip bracket $&gap_uv uV wide"

@@ -11,7 +11,7 @@
 * move vout), the dac's dump current through the vref pin's 100 ohm (1 mV with q, which
 * moves sum and vout alike), and the off T-switch at sum and vout.
 *
-* Timing: the clock rises at 50 ns + k * 100 ns; clr = 1 until 425 ns (clocks 0..3).
+* Timing: the clock rises at 50 ns + k * 100 ns; clr = 1 until 225 ns (clocks 0 and 1).
 
 * The run starts from the operating point at full supply, with the clock low (the
 * StrongARM in reset) and clr = 1 (q = 0), so no latch can start undecided. A supply ramp
@@ -24,7 +24,7 @@ Vck ckn 0 PULSE(0 1 50n 1n 1n 49n 100n)
 Bck ckd 0 V = v(avdd)*v(ckn)
 Rck ckd clk 50
 Cclk clk 0 22f
-Vcl cld 0 PWL(0 {vdd} 0.425u {vdd} 0.426u 0)
+Vcl cld 0 PWL(0 {vdd} 0.225u {vdd} 0.226u 0)
 Rcl cld clr 1k
 Cclr clr 0 6f
 

@@ -5,10 +5,10 @@ Alacount model parameters: comparator threshold and clock-to-q delay against ove
 * benches/comparator.inc.
 *
 * d = vref - vout, with vout the integrator output's average level. q = 1 when d > -vos_v.
-*   delays: d = +-1, 3, 10, 30, 100 mV on clocks 5..14 with the sign alternating, so each
+*   delays: d = +-1, 3, 10, 30, 100 mV on clocks 2..11 with the sign alternating, so each
 *           clock times one q edge, from clk 50 % at the comparator's pin to q 50 %
-*   vos_v:  from clock 15, d searches the trip point (d falls while q = 1, rises while
-*           q = 0) in steps of about 1 mV x 0.6^j on decisions 15..30; vos_v is minus the
+*   vos_v:  from clock 12, d searches the trip point (d falls while q = 1, rises while
+*           q = 0) in steps of about 1 mV x 0.6^j on decisions 12..23; vos_v is minus the
 *           middle of the narrowest bracket, corrected by the integrator's average level;
 *           brackets that overlap by up to 0.1 mV are taken, because near the trip point a
 *           decision can depend on the one before by some 20 uV
@@ -16,18 +16,18 @@ Alacount model parameters: comparator threshold and clock-to-q delay against ove
 .include $ROOT/benches/comparator.inc
 
 * d: the delay stimulus (sign times magnitude, changed mid clock-low) plus the search state
-Vsg sgn 0 PULSE(-1 1 124.5n 1n 1n 99n 200n)
-Vmg mag 0 PWL(0 1m 0.7245u 1m 0.7255u 3m 0.9245u 3m 0.9255u 10m 1.1245u 10m 1.1255u 30m
-+ 1.3245u 30m 1.3255u 100m 1.5205u 100m 1.5255u 0)
-Bkk kk 0 V = time < 1.575u ? 0 : 10u*pow(0.6, floor((time - 1.575u)/100n))
+Vsg sgn 0 PULSE(1 -1 124.5n 1n 1n 99n 200n)
+Vmg mag 0 PWL(0 1m 0.4245u 1m 0.4255u 3m 0.6245u 3m 0.6255u 10m 0.8245u 10m 0.8255u 30m
++ 1.0245u 30m 1.0255u 100m 1.2205u 100m 1.2255u 0)
+Bkk kk 0 V = time < 1.275u ? 0 : 10u*pow(0.6, floor((time - 1.275u)/100n))
 Bd d 0 V = v(sgn)*v(mag) + v(dtr)
 
 .control
 set num_threads=1
 save v(clk) v(q) v(qb) v(d) v(voi) v(vref) v(avdd)
-tran 1n 3.1u
+tran 1n 2.4u
 let tend = time[length(time) - 1]
-if tend lt 3.09e-6
+if tend lt 2.39e-6
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
@@ -36,10 +36,10 @@ let vh = vdd_v/2
 set vh = "$&vh"
 let ok = 1
 
-* delays: rise on clock 5 + 2i, fall on clock 6 + 2i
+* delays: rise on clock 2 + 2i, fall on clock 3 + 2i
 let i = 0
 foreach m 1m 3m 10m 30m 100m
-  let tr0 = (5 + 2*i)*100e-9 + 40e-9
+  let tr0 = (2 + 2*i)*100e-9 + 40e-9
   let tf0 = tr0 + 100e-9
   let tcr = 1
   let tcf = 1
@@ -64,8 +64,8 @@ end
 * threshold: the trip point lies between the largest d decided 0 and the smallest decided 1
 let lo = -1
 let hi = 1
-let k = 15
-while k lt 31
+let k = 12
+while k lt 24
   let ts = k*100e-9 + 49e-9
   let tq = k*100e-9 + 95e-9
   let dk = 99
@@ -86,7 +86,7 @@ while k lt 31
   end
   let k = k + 1
 end
-meas tran voi_avg avg v(voi) from=1.55u to=3.05u
+meas tran voi_avg avg v(voi) from=1.25u to=2.35u
 let vos_v = -((lo + hi)/2 + 0.9 - voi_avg)
 let gap_uv = (hi - lo)*1e6
 let voi_uv = (voi_avg - 0.9)*1e6
@@ -95,10 +95,10 @@ echo "trip bracket $&gap_uv uV wide; integrator output 0.9 V + $&voi_uv uV"
 * kickback over the search: largest excursion of the vref pin and of vout from 0.9 V
 let dvr = v(vref) - 0.9
 let dvo = v(voi) - 0.9
-meas tran kr_max max dvr from=1.55u to=3.05u
-meas tran kr_min min dvr from=1.55u to=3.05u
-meas tran ko_max max dvo from=1.55u to=3.05u
-meas tran ko_min min dvo from=1.55u to=3.05u
+meas tran kr_max max dvr from=1.25u to=2.35u
+meas tran kr_min min dvr from=1.25u to=2.35u
+meas tran ko_max max dvo from=1.25u to=2.35u
+meas tran ko_min min dvo from=1.25u to=2.35u
 let kick_vref_mv = 1000*max(abs(kr_max), abs(kr_min))
 let kick_vout_mv = 1000*max(abs(ko_max), abs(ko_min))
 echo "kickback: vref pin $&kick_vref_mv mV, vout $&kick_vout_mv mV"
