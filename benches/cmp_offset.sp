@@ -3,9 +3,8 @@ Alacount cmp_offset: comparator trip point with mismatch, one draw a run
 * benches/comparator.inc. d = vref - vout, with vout the integrator output's average level.
 * From clock 2, d searches the trip point (d falls while q = 1, rises while q = 0) in steps
 * of about 32 mV x 0.6^j on decisions 2..19, which reaches 90 mV either way and ends in
-* steps of 5 uV. The trip point is the middle of the narrowest bracket. Near the trip point
-* a decision can depend on the one before by some 20 uV (the kickback has not settled a
-* period later), so brackets that overlap by up to 0.1 mV are taken.
+* steps of 5 uV. The trip point is the middle of the narrowest bracket. Decisions that
+* contradict each other by up to 0.1 mV are still taken (none did over 40 draws at tt).
 * Prints cmp_offset_mv: vout - vref at the trip point, so q = 1 (DAC into sum) when
 * vout < vref + cmp_offset_mv.
 .include $ROOT/spice/comparator.spice

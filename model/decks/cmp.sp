@@ -10,8 +10,8 @@ Alacount model parameters: comparator threshold and clock-to-q delay against ove
 *   vos_v:  from clock 12, d searches the trip point (d falls while q = 1, rises while
 *           q = 0) in steps of about 1 mV x 0.6^j on decisions 12..23; vos_v is minus the
 *           middle of the narrowest bracket, corrected by the integrator's average level;
-*           brackets that overlap by up to 0.1 mV are taken, because near the trip point a
-*           decision can depend on the one before by some 20 uV
+*           decisions that contradict each other by up to 0.1 mV are still taken (a few uV
+*           were seen)
 .include $ROOT/spice/comparator.spice
 .include $ROOT/benches/comparator.inc
 

@@ -50,6 +50,21 @@ section says it is about a layout.
   buffers: within 0.04 ns from 3 to 150 mV at every corner.
 - A bench check compared the wrong values. Cause: `>` and `<` in ngspice `.control`
   expressions are file redirections. Fix: `gt`, `lt`, `ne`.
+- The first form of the model's comparator deck (cmp.sp) ran 9 minutes at tt. Cause: the
+  extracted dac cell as the q load, and a 50 ps step limit over 7.8 us. Fix: the dac's
+  measured input capacitance (6.4 and 5.6 fF; every delay within 3 ps of the run with the
+  cell), a 1 ns limit with trtol 1, and a shorter stimulus: 13 to 17 s a corner.
+- The trip point moved by 0.3 mV with the step limit (0.2 against 1 ns), with the default
+  trtol. Cause: the steps through the StrongARM's first fraction of a nanosecond set the
+  decision. Fix: trtol 1, which agrees within 2 uV with a 0.2 ns limit and reltol 1e-5.
+- After a supply ramp the integrator's output drifted by 3 mV over 5 us and the threshold
+  search did not settle. Cause: the test branch settled a few nA into sum for about 6 us
+  after power-up. Fix: the comparator decks start from the operating point at full supply
+  with the clock low and clr = 1, so no latch starts undecided.
+- Over 40 mismatch draws, two searches for the trip point met decisions that contradicted
+  each other by 0.1 and 0.26 mV. Cause: d still moved while the StrongARM decided, by up
+  to 0.2 mV a nanosecond in the coarse steps. Fix: d moves only from 5 to 45 ns after each
+  falling clock edge; no draw contradicted itself afterwards.
 
 ## DAC, bias, test branch (xschem/dac.sch, bias.sch, testbranch.sch)
 
@@ -178,5 +193,11 @@ section says it is about a layout.
   input error at tt -0.0031 nA with the long ramps, -0.0154 nA with the short ones (limit
   1 nA); a 1 nA error still moves vout 1.2 mV in a ramp, against rms fit residuals of 4.6
   and 0.9 uV at tt.
+- A mismatch draw run again by plain ngspice gave another offset (-3.99 against -2.18 mV
+  for seed 34). Cause: the sign-off runs ngspice with its own .spiceinit, which selects
+  the HSPICE compatibility mode, and the mode changes the draws for a seed. The same mode
+  gives the comparator's rise delays at ff_hot 15 ps shorter than plain ngspice. Fix: a
+  draw or a model deck is reproduced with the sign-off's .spiceinit (the run's spice/
+  folder, through SPICE_USERINIT_DIR).
 - Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
   which the clock and comparator edges still break up; a conv run takes about a third less.

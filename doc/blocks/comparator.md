@@ -82,6 +82,31 @@ schematic, with junction areas; the comparator is not drawn.
   1.0, 0.899 and 0.901 V. With vout at 0.9 V, vref takes the same values in mirror order.
   The bench checks every decision and prints the delay and kickback for each.
 
+Three more decks put the comparator among its neighbours from the top, as set up in
+`benches/comparator.inc`. vref comes through 100 ohm with 40 fF of wire and also carries
+the OTA's input. vout is the output of the integrator itself (the extracted OTA, Cint,
+the release switch of the extracted test branch, and the sensor's 10 pF and 100 Mohm),
+held at 0.9 V on average by a slow servo current into sum. The overdrive is an ideal
+source in series between the integrator's output and the comparator's inn pin, so inn sees
+the integrator's impedance while its level is exact. q and qb carry the extracted dac's
+driver inputs (6.4 and 5.6 fF at tt) plus the top's wires (14 and 12 fF). Each run starts
+from the operating point with the clock low and clr = 1.
+
+- `model/decks/cmp.sp` prints the model's comparator parameters: vos_v and the delay
+  tables tq_rise_s_* and tq_fall_s_*. The overdrive d = vref - vout alternates in sign on
+  clocks 2 to 11 at 1, 3, 10, 30 and 100 mV. From clock 12, d searches the trip point
+  (d falls after a 1 and rises after a 0, by 1 mV x 0.6^j), and vos_v is minus the middle
+  of the narrowest bracket.
+- `benches/cmp_offset.sp` is the same search with one mismatch draw a run, starting at
+  32 mV steps. It prints cmp_offset_mv, the trip point of vout against vref, and carries
+  the project row comparator_offset of signoff/alacount.toml.
+- `model/decks/noise.sp` is the noise estimate below. It uses the integrator and the dac
+  with q = 1, and no comparator.
+
+The model decks are run by model/params.py inside the model's command bench. The figures
+below come from a scratch command bench that ran cmp.sp and noise.sp the same way through
+`signoff sim`, with the sign-off's header and cells at each corner.
+
 ## Figures (schematic)
 
 | figure | target | ss 1.62 V -40 C | tt 1.8 V 27 C | ff 1.98 V 85 C | bench |
@@ -99,17 +124,38 @@ schematic, with junction areas; the comparator is not drawn.
 | q edges over 62 clocks near threshold / largest glitch | 2 / - | 2 / 0.11 mV | 2 / 0.17 mV | 2 / 0.22 mV | cmp_offset |
 | clear: q 15 ns after clr rises; q, qb under clr at +10 mV | q = 0, qb = 1 | yes | yes | yes | cmp_delay |
 
-Random input offset: an estimate only, not simulated. The input pair alone gives sigma of
-about 10 mV. It comes from the kit's lvt mismatch coefficient of 5.456 mV um and the
-formula sqrt(2) x 5.456 / sqrt(2 x 0.3). The latch devices add a few mV after the
-pair's pre-gain, so the total is about 10 to 11 mV sigma. It moves vout's band and does
-not change the count (architecture.md). No Monte Carlo run was made.
+## Offset
 
-The systematic offset of +0.55 to +0.75 mV is kickback. When the tail turns on, the input
-devices draw gate charge. On the vref side it flows through 100 ohm, while vout is held by
-5 pF, so vref dips by about 1 mV during the integration phase. The offset therefore
-depends on the top's vref source impedance. As a result, "+1 mV" (vout 1 mV below vref)
-is only about 0.3 mV beyond the trip point, and "-1 mV" is about 1.7 mV beyond it.
+The random offset comes from 40 mismatch draws at tt through the schematic StrongARM and
+latch, with the extracted OTA and test branch around them (`signoff sim
+signoff/alacount.toml cmp_offset --corner tt`, row comparator_offset). The trip point of
+vout against vref has a mean of -0.22 mV and a sigma of 11.6 mV, with draws from -29.6 to
++21.7 mV. Mean +- 3 sigma is -35.0 to +34.6 mV, against the row's +-50 mV. A 40-draw sigma
+is itself uncertain by about 11%.
+
+| figure | value | view, run |
+|---|---|---|
+| mean of cmp_offset_mv | -0.22 mV | schematic comparator; signoff sim, cmp_offset, 40 draws at tt |
+| sigma | 11.6 mV | same run |
+| least / greatest draw | -29.6 / +21.7 mV | same run |
+| mean - 3 sigma / mean + 3 sigma | -35.0 / +34.6 mV | same run; row limit -50 / +50 mV |
+
+The offset moves vout's band (0.65 to 1.15 V) and not the count. The OTA's swing (0.55 to
+1.2 V at ss_cold) leaves 50 mV above the band and 100 mV below it, so the row holds mean
++- 3 sigma within +-50 mV.
+
+The systematic offset depends on what loads vref and vout. In the block benches vref has
+only 10 fF behind its 100 ohm while vout sits on 5 pF. The input pair's gate charge at the
+tail's turn-on then dips vref by about 1 mV, and the trip point sits at vref - vout = +0.55
+to +0.75 mV. In the top's surroundings vref also carries the OTA's input pair, and vout
+has far less capacitance than 5 pF at the kickback's speed. Both kick by similar amounts
+(1.0 to 1.3 mV on the vref pin, 1.4 to 1.8 mV on vout, cmp.sp), and the threshold moves
+to within 30 uV of vref at tt and ss_cold. At ff_hot it sits 0.38 mV above vref.
+
+| figure (cmp.sp, top's surroundings, no mismatch) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| vos_v: q = 1 when vout < vref + vos_v | -0.028 mV | +0.004 mV | +0.378 mV |
+| kickback, vref pin / vout | 1.05 / 1.36 mV | 1.17 / 1.58 mV | 1.27 / 1.77 mV |
 
 ## Delay against overdrive (design-review case)
 
@@ -161,16 +207,63 @@ Reading of these figures:
   mV, where the spread is under 0.1 ns. Whether the 4 fC per-pulse budget holds on
   average is a question for the loop/model, see Open problems.
 
+## Model parameters
+
+The real-number model takes the comparator's threshold, its delay tables and a noise
+charge from model/decks/cmp.sp and model/decks/noise.sp, run at the model's own corner.
+The figures here come from the schematic comparator with the extracted OTA, test branch
+and dac around it, through a scratch command bench under `signoff sim` at each corner.
+
+Delay from clk 50 % at the comparator's pin to q 50 %, in ns. q rises when vout is below
+vref by the overdrive (DAC on) and falls when vout is above it (DAC off). The overdrive is
+taken from vref, not from the trip point, as the model uses it.
+
+| overdrive | tt rise | tt fall | ss_cold rise | ss_cold fall | ff_hot rise | ff_hot fall |
+|---|---|---|---|---|---|---|
+| 1 mV | 0.632 | 0.683 | 1.156 | 1.211 | 0.474 | 0.534 |
+| 3 mV | 0.601 | 0.651 | 1.006 | 1.064 | 0.458 | 0.507 |
+| 10 mV | 0.570 | 0.618 | 0.907 | 0.963 | 0.437 | 0.479 |
+| 30 mV | 0.547 | 0.585 | 0.861 | 0.901 | 0.420 | 0.452 |
+| 100 mV | 0.532 | 0.546 | 0.846 | 0.850 | 0.404 | 0.412 |
+
+With the top's lighter loads (20 and 18 fF in place of 40 and 30 fF) the skewed buffers
+leave q's fall 0.04 to 0.06 ns behind its rise from 1 to 10 mV at every corner. A DAC pulse
+whose edges both come at such overdrives is that much longer, about 0.5 fC at 10 uA. Inside
+the dac the steering gates cross 50 % 89 / 137 / 58 ps after q (tt / ss_cold / ff_hot),
+within 10 ps of each other on the two edges, so q at 50 % times both DAC edges. With the
+dac cell itself in place of its measured input capacitance every delay moved by 3 ps or
+less. Plain ngspice, without the sign-off's HSPICE compatibility mode, gives the ff_hot
+rise delays 15 ps longer, and the other figures within 6 ps.
+
+The noise charge is an estimate from .noise, not a transient with noise. noise.sp takes
+the noise density at vout with the DAC on (q = 1) and its real neighbours, and turns it
+into the rms charge that one clock period adds at sum: Cint times the rms change of vout
+over 100 ns, integrated from 1 kHz to 1 GHz. The comparator's own noise is not in it.
+
+| figure (noise.sp) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| qnoise_c, DAC on | 1.06 fC | 1.005 fC | 1.045 fC |
+| share of the variance above 10 MHz | 0.75 | 0.40 | 0.30 |
+
+A copy of the deck with the DAC on dump (q = 0) and no input current gives 0.95 fC at tt,
+so the DAC adds about 0.34 fC in quadrature. The sensor's 100 Mohm alone gives
+sqrt(4kT/R x T/2) = 2.9 aC. The rest comes from the OTA, its bias and the vref pin's
+100 ohm, which the deck does not split. Against the 1 pC quantum this is 0.1%. The deck also
+checks that a res_high_po resistor makes the thermal noise of an ideal resistor of the
+same value (ratio 1.000 at every corner).
+
+cmp.sp took 13 to 17 s a corner and noise.sp 5 to 6 s, two runs at a time on a shared
+machine. The 40 draws of cmp_offset took 4 min 41 s with two at a time, about 13.5 s of
+CPU a draw.
+
 ## What was not run
 
-- No Monte Carlo mismatch run. The offset sigma above is a hand estimate from the kit
-  coefficient.
-- No noise analysis.
+- Mismatch: 40 draws at tt only, and only of the offset.
+- No transient noise, and no noise of the comparator itself.
 - No sf/fs corners.
 - Only the three listed corners.
-- No run with the real DAC drivers as load. The DAC's drivers (doc/blocks/dac.md) are
-  inverters with p 1/0.15 and n 0.42/0.5 gates, about 5 fF each, so the 30 fF loads here
-  are pessimistic.
+- The block benches keep their 40 and 30 fF loads. The model decks use the dac's measured
+  input capacitance, and one run with the dac cell itself in its place.
 - No internal wire loads inside the cells.
 - No whole-channel run.
 - `cmp_delay.sp` with `side=1` (overdrive on vref) was not run after the final sizing.
@@ -209,12 +302,13 @@ Reading of these figures:
 
 ## Open problems
 
-- The per-pulse charge error that depends on overdrive (see above) should be folded into
-  the loop model. The comparator's own rise/fall mismatch is small, but the regeneration
-  time at 1 mV against 100 mV at ss_cold differs by about 0.47 ns.
-- The systematic offset of about +0.7 mV depends on the top's vref impedance and wire.
-  With 40 fF of wire (alacount_analog.spice) it should be a little lower. It only moves
-  the band.
+- The per-pulse charge error that depends on overdrive reaches the loop through the
+  model's delay tables. Whether the 4 fC budget holds on average is for the model's INL
+  row to show.
+- The cmp.sp set-up leaves out the dac's dump current through the vref pin's 100 ohm,
+  which moves vref by about 1 mV with q. The OTA carries the step into sum and vout, so it
+  reaches the comparator mostly as common mode; how much is left at the next decision was
+  not measured.
 - Leakage at ff 85 C is 0.46 to 0.62 uA with the clock stopped, mostly from the lvt pair
   and the buffers. This is within the 15 uA budget but not zero.
 - The failures above are recorded in doc/design-notes.md.
