@@ -1,5 +1,5 @@
 cmp_offset: systematic input offset and hysteresis of the comparator (StrongARM + SR latch),
-* no mismatch (the random part is a Pelgrom estimate in doc/blocks/comparator.md).
+* no mismatch (the random part comes from the 40 draws of benches/cmp_offset.sp).
 * Run: make block BENCH=cmp_offset CORNER=tt (or ss_cold, ff_hot, or a crossing corner of benches/crossings.toml).
 *
 * vref: 0.9 V through 100 ohm, 10 fF wire (the top's vref, no decoupling).
