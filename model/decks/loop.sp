@@ -27,10 +27,10 @@ xdut avdd 0 vref iref clk iin rst hold tm trim3 trim2 trim1 trim0 q vout vout su
 isum 0 sum pwl(0 0 2.2u 0 2.201u 5u 2.5u 5u 2.501u -5u 2.8u -5u 2.801u 0 3.2u 0
 + 3.201u 10u 3.3u 10u 3.301u -10u 3.4u -10u 3.401u 0)
 
-.options klu
+.options klu bypass=1
 .control
 set num_threads=1
-tran 0.5n 3.9u 0 1n
+tran 1n 3.86u 0 2n
 meas tran vs_start find v(sum) at=2.19u
 meas tran vo_start find v(vout) at=2.19u
 meas tran vr_start find v(vref) at=2.19u
