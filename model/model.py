@@ -80,15 +80,32 @@ def vvp_run(vvp, args):
     return r.stdout
 
 
-def run_long(vvp, params, currents, window, folder, seed=1):
-    inputs = Path(folder) / "model_inputs.txt"
-    inputs.write_text("".join(f"{i:.9e}\n" for i in currents))
-    out = vvp_run(vvp, [f"+mode=long", f"+window={window}", f"+inputs={inputs}",
-                        f"+params={params}", f"+seed={seed}"])
-    rows = re.findall(r"^iin = (\S+) count = (\d+) on_events = (\d+)$", out, re.M)
-    if len(rows) != len(currents):
-        raise RuntimeError(f"the model gave {len(rows)} of {len(currents)} windows:\n{out[-2000:]}")
-    return np.array([int(r[1]) for r in rows]), np.array([int(r[2]) for r in rows])
+def run_long(vvp, params, currents, window, folder, seed=1, jobs=2):
+    """Count and on-events of one window per current, the windows shared among jobs Icarus
+    runs at once. Each window's noise seed is seed plus its index, so the split does not
+    change a figure."""
+    lines = [f"{k} {i:.9e}\n" for k, i in enumerate(currents)]
+    runs = []
+    for j in range(jobs):
+        inputs = Path(folder) / f"model_inputs_{j}.txt"
+        inputs.write_text("".join(lines[j::jobs]))
+        runs.append(subprocess.Popen(
+            ["vvp", "-n", str(vvp), "+mode=long", f"+window={window}", f"+inputs={inputs}",
+             f"+params={params}", f"+seed={seed}"],
+            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
+    counts = [None] * len(currents)
+    events = [None] * len(currents)
+    for j, run in enumerate(runs):
+        out, err = run.communicate()
+        if run.returncode != 0 or "FATAL" in out or "FATAL" in err:
+            raise RuntimeError(f"vvp failed:\n{out[-2000:]}\n{err[-2000:]}")
+        rows = re.findall(r"^iin = (\S+) count = (\d+) on_events = (\d+)$", out, re.M)
+        if len(rows) != len(lines[j::jobs]):
+            raise RuntimeError(f"the model gave {len(rows)} of {len(lines[j::jobs])} windows:\n"
+                               f"{out[-2000:]}")
+        for k, row in zip(range(j, len(currents), jobs), rows):
+            counts[k], events[k] = int(row[1]), int(row[2])
+    return np.array(counts), np.array(events)
 
 
 def run_conv(vvp, params, iin, seed=1):

@@ -2,7 +2,8 @@
 //   +mode=conv  the logic (rtl/alacount_logic.sv) sequences the model as in benches/conv.sp;
 //               prints the first window's count and every bit the logic sampled
 //   +mode=long  the model alone, one reset and 16 settling clocks a input, then +window=N clocks
-//               per input of +inputs=FILE (one current in A a line); prints count and on-events
+//               per input of +inputs=FILE (a line "index current"); the noise seed of each
+//               window is +seed plus its index; prints count and on-events
 `timescale 1ns / 1ps
 
 module tb_model;
@@ -17,7 +18,7 @@ module tb_model;
   logic sequenced;
 
   string mode, inputs_path;
-  int window, fd, n, ones, on_events, k;
+  int window, fd, n, ones, on_events, k, index, seed;
   logic last_bit;
 
   alacount_model model (.clk(clk), .rst(rst_model), .tm(tm), .hold(hold), .iin(iin), .q(q));
@@ -54,12 +55,14 @@ module tb_model;
       sequenced = 1'b0;
       if (!$value$plusargs("window=%d", window)) $fatal(1, "tb_model: no +window");
       if (!$value$plusargs("inputs=%s", inputs_path)) $fatal(1, "tb_model: no +inputs");
+      if (!$value$plusargs("seed=%d", seed)) seed = 1;
       fd = $fopen(inputs_path, "r");
       if (fd == 0) $fatal(1, "tb_model: cannot open %s", inputs_path);
       #2000 rst_n = 1'b1;
       while (!$feof(fd)) begin
-        n = $fscanf(fd, "%f\n", iin);
-        if (n != 1) break;
+        n = $fscanf(fd, "%d %f\n", index, iin);
+        if (n != 2) break;
+        model.seed = seed + index;
         // reset for 4 falling edges, release on a falling edge as the logic does
         rst_bench = 1'b1;
         repeat (4) @(negedge clk);

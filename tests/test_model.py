@@ -187,3 +187,12 @@ def test_loop_pulse_charges_leave_out_the_dac_full_scale():
     alternate, pairs = model.loop_pulse_charges(values)
     assert alternate == pytest.approx(0, abs=1e-20)
     assert pairs == pytest.approx(0, abs=1e-20)
+
+
+def test_windows_shared_among_runs_give_the_same_counts(vvp, tmp_path):
+    model.write_params(model.typical_params(qnoise_c=20e-15), tmp_path / "p.txt", "test")
+    currents = np.array([0.7, 3.1, 5.0, 8.8, 9.6]) * 1e-6
+    one = model.run_long(vvp, tmp_path / "p.txt", currents, 4096, tmp_path, jobs=1)
+    two = model.run_long(vvp, tmp_path / "p.txt", currents, 4096, tmp_path, jobs=2)
+    assert list(one[0]) == list(two[0])
+    assert list(one[1]) == list(two[1])
