@@ -53,9 +53,12 @@ low costs time or clarity.
    * - R6
      - The dump fault cannot move the model when dump is wired only at the top
      - medium
-     - The fault sits inside the dac cell and the model adds the error per on-event; comes
-       with the model
-     - not built: signoff/pending (model, fault_model)
+     - The fault sits inside the dac cell, schematic and layout; the model's parameter
+       benches take the DAC through its own dump port and the model adds the per-pulse
+       charge at each on-event
+     - fault dac_dump_to_avss (fails inl through the model bench); tests/test_model.py
+       (a per-pulse error of known size costs its charge at each on-event: about 164 counts
+       at mid-scale, under 20 near full scale)
    * - R7
      - Test leg drain near 0.3 V at ss_cold against the 0.4 to 0.5 V it needs
      - medium
@@ -74,16 +77,19 @@ low costs time or clarity.
        leak bench's ramps are 6 us; the 40-draw bench is one operating point; the test leg's
        DC sweep moved to ``make spare``; recorded runs live outside CI
      - CI's duration and each bench's time, from the clean-clone ``.ci/run`` of 2026-12-21
-       (eight simulations at a time): 1440 s in all (1534 s in a second clean-clone run, the
-       same figures); spec group 833 s, faults 105 s; conv 191
-       to 239 s a run, test 182 to 220 s, leak 83 to 111 s, dark 336 to 379 s, match 1 to 3 s
-       a draw, stab 18 to 28 s, tbstab 3 to 4 s; signoff/ota.toml 436 s (its DC sweeps),
-       dac.toml and testbranch.toml under 30 s each. Met (under 30 minutes)
+       with the model (the channel's configuration on seven cores, the drawn blocks' beside
+       it on one): 1672 s in all; spec group 1144 s, faults 479 s (the dump fault's model
+       bench at three corners is the longest); conv 216 to 378 s a run (its transistor run 130
+       to 246 s, the parameter decks and the model the rest), model 288 to 326 s, dark 361 to
+       401 s, test 203 to 267 s, leak 105 to 144 s, flow 228 s, stab 21 to 34 s, cmp_offset 9
+       to 17 s a draw, match 1 to 2 s a draw, logic 3 s; signoff/ota.toml 1407 s on its one
+       core, beside the channel. Met (under 30 minutes, with about two minutes to spare)
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium
-     - The model moves each DAC edge by the measured delay; the comparator is measured now
-     - benches/blocks/cmp_delay.sp at each corner; the model: signoff/pending
+     - The model moves each DAC edge by the comparator's delay at the overdrive of its
+       decision, both edges, from model/decks/cmp.sp at the bench's corner
+     - model and conv at every corner (inl, agreement); benches/blocks/cmp_delay.sp
    * - C2
      - After a dark period the integrator sits at its rail and the next count reads low
        (-5.8 counts at ff_hot)
@@ -111,8 +117,9 @@ low costs time or clarity.
    * - K4
      - The comparator's offset is a hand estimate that the model would take as its Vos
      - medium
-     - A 40-draw bench through the real comparator comes with the model
-     - not built: signoff/pending (model)
+     - A 40-draw bench through the real StrongARM and latch in their top-level
+       surroundings; the model takes the corner's nominal offset from model/decks/cmp.sp
+     - cmp_offset, 40 draws at tt (project row comparator_offset); doc/blocks/comparator.md
    * - K5
      - A test unit drawn with two fingers cannot fail LVS, which merges parallel devices
      - medium
@@ -127,15 +134,16 @@ low costs time or clarity.
    * - P1
      - A separate agreement bench and extraction would push CI far past 30 minutes
      - medium
-     - conv will carry the agreement row; the mismatch bench is one operating point;
-       transients step at most 20 ns between edges
-     - CI's duration (R9); the agreement row comes with the model (signoff/pending)
+     - conv carries the agreement row (a command bench: the transistor run, then the
+       parameter decks and the model at the same input and start); the mismatch bench is one
+       operating point; transients step at most 20 ns between edges
+     - CI's duration (R9); conv at every corner and input (agreement)
    * - P2
      - The logic bench checks pass only at multiples of 32, so a window off by one passes
      - medium
-     - Exact counts 29, 30, 34 and 35 in the logic bench; the off-by-one fault as a patch;
-       comes with the logic bench
-     - not built: signoff/pending (logic_bench, fault_logic)
+     - The logic bench drives exact counts 29, 30, 34 and 35 (and 0, 255, 256) and checks
+       pass at each; the off-by-one window is a patch; the old pytest mutations are gone
+     - logic (logic_bench, logic_reset); fault logic_pass_window (fails logic_bench)
    * - P3
      - Magic extracts res_high_po_0p35, which netgen keeps apart from res_high_po
      - medium
@@ -150,6 +158,8 @@ low costs time or clarity.
    * - P5
      - Two counts of agreement cannot show that the model's bit pattern follows the circuit
      - medium
-     - conv prints both sides' DAC on-events; a project row holds them within 10%; comes
-       with the model
-     - not built: signoff/pending (model)
+     - conv prints both sides' DAC on-events; a project row holds them within 10%; the
+       model's loop is a network fitted to a step bench at each corner, and a loop-DAC bench
+       carries the charge the running loop leaves on Cint
+     - conv at every corner and input (project row on_events): unmet at 2 of 12 points
+       after three recorded attempts (design notes), in signoff/pending

@@ -45,7 +45,7 @@ def main(argv: list[str]) -> int:
     ax.set_xlabel("input current (uA)")
     ax.set_ylabel("count - Iin*256/10 uA")
     ax.set_ylim(-5, 5)
-    ax.set_title("Alacount conversion error, schematic, signoff run (conv bench)", fontsize=9)
+    ax.set_title("Alacount conversion error, extracted core, signoff run (conv bench)", fontsize=9)
     ax.legend(fontsize=8, ncol=4)
     fig.tight_layout()
     fig.savefig(argv[2], dpi=90)

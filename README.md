@@ -11,9 +11,11 @@ a tester can check the whole channel (count 30 to 34, pass flag) without a preci
 
 Every block is transistors. The OTA, the DAC and the test branch are drawn in Magic (one Tcl
 script a block, in layout/) and the channel is signed off on their extracted netlists; the
-comparator, the bias tree, Cint and the top level are schematic. The logic is checked by its
-own Icarus bench and placed and routed by the stock OpenROAD flow (sky130hd). The real-number
-model is not built yet (signoff/pending).
+comparator, the bias tree, Cint and the top level are schematic. A real-number
+SystemVerilog model of the loop (model/), with its parameters taken from short transistor
+benches at each corner, runs beside every conversion bench and gives the INL over 65536-clock
+windows. The logic is checked by its own Icarus bench around the model and placed and routed
+by the stock OpenROAD flow (sky130hd).
 
 ## Block diagram
 
@@ -39,7 +41,8 @@ model is not built yet (signoff/pending).
 | bias | xschem/bias.sch | unit copies on vgn/vcn: sinks 5 uA (OTA) and 1.25 uA (test branch), sources 5 uA (OTA) through an lvt turnaround; 16 uA |
 | testbranch | xschem/testbranch.sch, layout/testbranch.tcl | pfet_01v8 13/13 cascoded mirror (cross-quad) with an lvt follower level shift compensated by a 3.4 pF MIM, lvt steering pair, release switch; 5 uA |
 | top | spice/alacount_analog.spice | the blocks, Cint, the reset T-switch, clr = rst or hold, estimated loads of the wires between blocks |
-| logic | rtl/alacount_logic.sv | reset sequence, 16 settling clocks, 256-clock windows, count, valid, pass (30 to 34 in test mode), ovr |
+| logic | rtl/alacount_logic.sv, flow/ | reset sequence, 16 settling clocks, 256-clock windows, count, valid, pass (30 to 34 in test mode), ovr; 259 cells of sky130_fd_sc_hd |
+| model | model/alacount_model.sv, model/decks/, model/*.py | the loop, comparator and DAC one clock an event; parameters from the decks at each corner |
 
 Block detail, with each block's own bench figures and its layout: doc/blocks/. The
 datasheet: doc/datasheet.md. The design review table: doc/design_review.rst. Design
@@ -50,7 +53,8 @@ failures: doc/design-notes.md. Recorded runs: doc/runs/.
 Figures on the final design come from the clean-clone `signoff run` of CI's command
 (`.ci/run`, 2026-12-21): the OTA, DAC and test branch from their extracted layouts, the bias
 block and the comparator from their schematics (build/signoff/alacount/spec/values.csv of
-that run). Crossing figures come from `make crossings` (doc/runs/crossings.txt).
+that run); the model with the block parameters of each run's own corner. Crossing figures come
+from `make crossings` (doc/runs/crossings.txt).
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
@@ -63,15 +67,19 @@ that run). Crossing figures come from `make crossings` (doc/runs/crossings.txt).
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
-| INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (the model) |
-| model against transistors | within 2 counts | not built | | | pending (the model) |
-| logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built | | | pending; tests/test_logic.py runs the logic's own bench |
+| comparator offset, mean +- 3 sigma, 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV | - | - | schematic comparator, extracted integrator; signoff run, cmp_offset |
+| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.019% | 0.094% | 0.008% | model; signoff run, model |
+| model against transistors, 0.5 / 2.5 / 5 / 9 uA | within 2 counts | 0 / +1 / -1 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model and extracted core; signoff run, conv |
+| model's DAC on-events against the transistors' (project row) | within 10% | -12.9% worst (5 uA) | +35.1% worst (5 uA) | -5.1% worst | model and extracted core; signoff run, conv; unmet at two points, in signoff/pending |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL and model in Icarus; signoff run, logic |
+| OpenROAD flow: violations / setup / hold slack | 0 / >= 0 / >= 0 | 0 / 9.28 ns / 0.16 ns | | | sky130_fd_sc_hd, slow and fast corners, 5% derate; signoff run, flow |
 
 At 2.5 and 5 uA the ideal count is a whole number (64, 128), and a window's count is fixed
 only to within one count by the integrator's residue at its start, so these inputs read
 either the ideal count or one more.
 
-What is not met or not built is listed in signoff/pending, which CI prints.
+What is not met is listed in signoff/pending, which CI prints: today the model's on-event row
+alone.
 
 ## Commands
 
@@ -87,12 +95,13 @@ doc/plots/demo_5u.png of vout and the bits; a few minutes):
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; 1440 and 1534 s on 8 cores in two clean-clone
-runs of 2026-12-21):
+configuration in signoff/ and the pending list; 1672 s on 8 cores in a clean-clone run of
+2026-12-21):
 
     make check
 
 Other targets (`make help`): `make layout` (GDS and centroids of the drawn blocks),
+`make model-plots` (the model bench at each corner and the datasheet's transfer and INL plots),
 `make flow` (the logic through the OpenROAD flow, about 3 minutes, and its layout picture),
 `make block BENCH=ota_ac CORNER=ss_cold` (one block bench at one corner), and the recorded
 runs `make trim`, `make spare`, `make overrange`, `make gradient` and `make crossings`,

@@ -11,8 +11,11 @@ clock removes the same charge.
 The OTA, the DAC and the test branch are drawn in Magic and simulated from their extracted
 layout; the comparator, the bias tree, Cint, the reset switch and the wires between blocks
 are schematic (the wires as estimates). The logic runs in Icarus inside every whole-channel
-bench. Each figure below names its view (extracted, schematic or model) and its run:
-- "signoff run": `signoff run signoff/alacount.toml`, CI's command (`make check`), 2026-12-20;
+bench. A real-number SystemVerilog model of the loop, with its parameters taken from short
+transistor benches at each corner, gives the long records (INL over 65536 clocks). Each
+figure below names its view (extracted, schematic or model) and its run:
+- "signoff run": `signoff run signoff/alacount.toml`, CI's command (`make check`) on a clean
+  clone, 2026-12-21, unless another date is given;
 - "signoff run, CELL": `signoff run signoff/CELL.toml`, the drawn block alone;
 - "make X": a recorded run, its output in doc/runs/;
 - "block bench": a leaf cell's own bench (benches/blocks, `make block`), detail in doc/blocks/.
@@ -54,24 +57,29 @@ in "Corners and crossings" below.
 ## Electrical characteristics
 
 Figures on the final design come from the clean-clone `signoff run` of CI's command
-(`.ci/run`, 2026-12-21): the OTA, DAC and test branch from their extracted layouts, the bias
-block and the comparator from their schematics (build/signoff/alacount/spec/values.csv of
-that run). Crossing figures come from `make crossings` (doc/runs/crossings.txt).
+(`.ci/run`, 2026-12-21, 1672 s): the OTA, DAC and test branch from their extracted layouts,
+the bias block and the comparator from their schematics (build/signoff/alacount/spec/values.csv
+of that run). The model's figures come from the same run, with the block parameters that
+each model and conv run took at its own corner. Crossing figures come from `make crossings`
+(doc/runs/crossings.txt, 2026-12-21, on the same circuits before the model was added).
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
 | conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / +1 / -0.4 | +0.2 / 0 / +1 / +0.6 | +0.2 / +1 / +1 / -0.4 | extracted core; signoff run, conv; +0.2 / +0.6 at most at the crossings |
 | test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 33 / 1 | extracted core; signoff run, test |
 | input error current | within 1 nA | -0.0154 nA | -0.0168 nA | -0.0039 nA | extracted core; signoff run, leak; -0.0061 to -0.0293 nA at the crossings |
-| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | - | - | extracted core; signoff run, conv |
+| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | 132.6 to 133.5 uW | 172.4 to 173.2 uW | extracted core; signoff run, conv (the row is judged at tt) |
 | integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab; 66.5 deg at least at the crossings |
 | follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab; 67.1 deg at least at the crossings |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
-| INL 1% to 95% FS, model | 0.3% FS | not built | | | pending (the model) |
-| model against transistors | within 2 counts | not built | | | pending (the model) |
-| logic bench, reset test, flow | 0 / 0 / no violation, slack >= 0 | not built | | | pending; tests/test_logic.py runs the logic's own bench |
+| comparator offset, mean +- 3 sigma of 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV (mean -0.22 mV, sigma 11.6 mV) | - | - | schematic comparator in the extracted integrator; signoff run, cmp_offset |
+| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.019% | 0.094% | 0.008% | model with the corner's block parameters; signoff run, model |
+| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / +1 / -1 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; signoff run, conv |
+| DAC on-events of the window, model against transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 10% | 0 / -7.3 / **-12.9** / 0% | 0 / 0 / **+35.1** / +4.0% | 0 / -2.0 / -5.1 / 0% | model against the extracted core; signoff run, conv; **unmet at two points** (open items) |
+| logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL around the model, Icarus; signoff run, logic |
+| logic through the OpenROAD flow: violations / setup slack / hold slack | 0 / 0 ns / 0 ns | 0 / 9.28 ns / 0.16 ns (worst of slow and fast) | | | sky130_fd_sc_hd, routed; signoff run, flow |
 
 At 2.5 and 5 uA the ideal count is a whole number (64, 128), and a window's count is fixed
 only to within one count by the integrator's residue at its start, so these inputs read
@@ -86,6 +94,97 @@ schematic: the plot was made on the first cut and has not been re-run on the ext
 
 *Count error against input current at each corner, extracted core: the conversion row of the
 signoff run, plotted by meas/plot_values.py (`make plots`).*
+
+## Real-number model
+
+model/alacount_model.sv steps the loop once a clock. Its state is the loop's small network:
+the sum node, the sensor pin behind the release switch, the OTA's internal pole and vout.
+At each rising edge it moves that state over the past period with the currents of the period
+(input, leakage, the DAC when on, the test current in test mode), decides bit = vout < vref +
+Vos, and starts the DAC for the new period after the comparator's delay at that overdrive.
+Each DAC on-event adds the DAC's per-pulse charge, each clock a seeded noise charge, and while
+it converts a steady current carries what the running loop leaves on Cint beyond the per-pulse
+charge. vout clips at the OTA's swing, and the charge Cint cannot take stays on sum and the
+pin until sum crosses vref again. The logic (rtl/alacount_logic.sv) sequences the model exactly
+as it sequences the transistors, so counts compare one to one.
+
+Every parameter comes from a short transistor deck in model/decks/, run by model/params.py at
+the corner of the bench that needs it (model and conv each run the whole set). The loop network
+is fitted (model/loopfit.py) to loop.sp, the core's response to 5 and 10 uA steps into sum; the
+fit leaves 0.17 to 0.39 mV rms on swings of about 250 mV. Values from the signoff run's model
+bench (extracted OTA, DAC and test branch; schematic comparator and bias):
+
+| parameter | deck | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DAC current at code 8 (idac_a) | dac.sp | 9.99992 uA | 9.99090 uA | 10.0008 uA |
+| DAC output conductance (gdac_s) | dac.sp | 72 nS | 11 nS | 68 nS |
+| DC leakage into sum, q = 0 (ileak_a) | leak.sp | -0.90 pA | -1.79 pA | -4.13 pA |
+| per-pulse charge of the DAC alone, removed beyond a quantum (qerr_c) | dacpulse.sp | -0.99 fC | -3.00 fC | -0.11 fC |
+| charge left on Cint per on-event in the running loop, 1010 / 1100 pattern | loopdac.sp | 9.5 / 5.4 fC | 7.7 / 2.0 fC | 8.5 / 5.4 fC |
+| steady error current while converting (iloop_a, from the 1100 figure less qerr_c) | loopdac.sp | +11.0 nA | -2.6 nA | +13.1 nA |
+| OTA DC gain / swing at 12 uA (ota_gain, vout_min_v, vout_max_v) | ota.sp | 1813 / 0.332 to 1.460 V | 1499 / 0.278 to 1.334 V | 2033 / 0.376 to 1.592 V |
+| comparator threshold, nominal (vos_v) | cmp.sp | +0.004 mV | -0.028 mV | +0.378 mV |
+| clock to q at 1 / 100 mV, q rising | cmp.sp | 0.632 / 0.532 ns | 1.156 / 0.846 ns | 0.474 / 0.404 ns |
+| clock to q at 1 / 100 mV, q falling | cmp.sp | 0.683 / 0.546 ns | 1.211 / 0.850 ns | 0.534 / 0.412 ns |
+| rms noise charge per clock (qnoise_c), an estimate | noise.sp | 1.00 fC | 1.06 fC | 1.05 fC |
+| Cint / OTA gm / release switch (fitted) | loop.sp | 5.04 pF / 279 uS / 1.41 kohm | 5.66 pF / 304 uS / 11.9 kohm | 4.47 pF / 258 uS / 0.71 kohm |
+| vout and sum at the reset's release, from vref | loop.sp | +0.75 / -0.10 mV | +7.28 / -0.09 mV | +0.21 / -0.11 mV |
+
+Detail of each deck: doc/blocks/model-parameters.md and doc/blocks/comparator.md.
+
+![transfer curve, model](plots/model_transfer.png)
+
+![INL, model](plots/model_inl.png)
+
+*Transfer curve and INL (endpoint line) over 50 inputs from 1% to 95% of full scale, 65536
+clocks each, at each corner: the model with that corner's block parameters, `make
+model-plots` (the model bench through signoff sim, 2026-12-21), plotted by meas/plot_model.py.*
+
+The model agrees with the transistors within one count at every corner and input. Its DAC
+on-events in the window agree within 10% at 10 of the 12 points, but not at 5 uA at tt (54
+against 62) and ss_cold (127 against 94). There the transistors sit in limit cycles (111000,
+1100, 0110, 1010) and move between them on a drift of a fraction of a millivolt a clock, which
+the model follows only in part. The loop-DAC bench also shows that the charge a pulse leaves
+on Cint depends on the pattern (9.5 fC per on-event at 1010, 5.4 fC at 1100, tt). The model
+carries the 1100 figure as a steady current, so its INL does not contain that dependence: at
+most 4 fC a clock between the two patterns, about 1 count in a 256-clock window if an input
+moved from one pattern to the other. The agreement rows and the conversion rows on
+transistors hold regardless. Three attempts at the on-event row are recorded in
+doc/design-notes.md.
+
+## Noise (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+is an estimate from .noise (model/decks/noise.sp): the OTA's input noise with the integrator's
+real loads, the sensor's 100 Mohm and the DAC unit while on, integrated over 1 kHz to 1 GHz
+with the weighting of one clock period. It gives 1.00 to 1.06 fC rms of charge per clock at the
+three corners, 0.1% of a count. Over a 256-clock window the noise charges add as a random walk
+but the loop's residue carries them to the next window, so the count's noise is well under a
+count; the model adds this charge each clock with a fixed seed. The comparator's own noise is
+not in the estimate.
+
+## Logic and flow
+
+rtl/alacount_logic.sv is the window counter and sequencer (ports and sequence in
+doc/blocks/logic.md). Its self-checking bench (tests/logic/tb_alacount_logic.sv, the `logic`
+command bench) runs it around the model in Icarus at 0.5 to 12 uA, in the dark and in test
+mode, and drives exact counts (0, 29, 30, 34, 35, 255, 256) to check pass and ovr: 0 failed
+checks of about 88,800 in the signoff run, and no output X or Z after reset from a power-up
+with every input unknown. The stock OpenROAD flow (`make flow`, flow/) places and routes it in
+sky130_fd_sc_hd at 10 MHz with the analog pins' budgets in its SDC, timed at the slow (ss,
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate:
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack, worst (rst_n and tm_req within their 10 ns bound) | 9.28 ns | 9.80 ns |
+| hold slack, worst | 0.73 ns | 0.16 ns |
+| routing DRC and antenna violations | 0 | 0 |
+| cells / flip-flops | 259 / 40 (70 taps) | |
+| die | 76.6 x 76.6 um (cell area 2,387 um2) | |
+
+![routed logic](plots/layout_logic.png)
+
+*The routed logic block, from the final GDS of `make flow` (2026-12-21).*
 
 ## Drawn blocks
 
@@ -205,22 +304,24 @@ notes).
 | OTA | supply current | 56.5 uA | 58.7 uA | 60.3 uA | schematic |
 | OTA | output swing (gain above 40 dB), 10 uA each way | 0.26 to 1.34 V | 0.32 to 1.47 V | 0.36 to 1.60 V | schematic |
 | OTA | output current limit, each way (2 x 25 uA folding less the 30 uA tail) | 20 uA | 20 uA | 20 uA | design |
-| comparator | decision at 1 mV, q rise / fall (plan 5 ns at ss_cold) | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns | schematic |
+| comparator | decision at 1 mV, q rise / fall (plan 5 ns at ss_cold), alone with bench loads | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns | schematic |
+| comparator | the same in its top-level surroundings (model/decks/cmp.sp) | 1.16 / 1.21 ns | 0.63 / 0.68 ns | 0.47 / 0.53 ns | schematic, extracted integrator and DAC |
 | comparator | kickback on vref / vout (plan 10 mV) | 1.96 / 0.69 mV | 2.02 / 0.74 mV | 1.94 / 0.79 mV | schematic |
 | comparator | average current at 10 MHz (plan 15 uA) | 1.26 uA | 1.45 uA | 2.32 uA | schematic |
-| DAC | charge error per on-event (1010 pattern; plan 4 fC) | 0.50 fC | 1.25 fC | 1.61 fC | schematic |
+| DAC | charge error per on-event (1010 pattern, inverter drive, no width correction; plan 4 fC) | 0.50 fC | 1.25 fC | 1.61 fC | schematic |
+| DAC | the same driven by the srlatch, q's width taken out (model/decks/dacpulse.sp, qerr_c) | -3.00 fC | -0.99 fC | -0.11 fC | extracted DAC |
 | bias | total current (plan 25 uA) | 16.25 uA (design) | | | schematic |
 | test branch | supply current (plan 5 uA) | 5.0 uA (design) | | | schematic |
 
 ## Open items
 
-What is not met or not built stands in signoff/pending, which CI prints. Today:
-- the real-number model, and with it the rows inl and agreement, the on-event row, the
-  comparator's 40-draw offset bench, the noise estimate and the planted model fault;
-- the logic's command benches (logic_bench, logic_reset) and its planted fault;
-- the logic's OpenROAD flow (flow_violations, flow_setup, flow_hold).
+What is not met stands in signoff/pending, which CI prints. Today that is one row of the
+project's own configuration: the model's DAC on-events within 10% of the transistors' (unmet
+at 5 uA at tt, -12.9%, and ss_cold, +35.1%, after three recorded attempts). Every row of the
+specification is built and met.
 
-Not run: .noise (no noise estimate yet), mismatch at corners other than tt, the
-comparator's Monte Carlo, the block benches on the extracted layouts other than each drawn
-block's own rows, ota_op at the crossings (past the sign-off's 30 minutes a corner: design
-notes), and the sf/fs corners.
+Not run: mismatch at corners other than tt (the DAC, test ratio and comparator offset draws
+are at tt), the block benches on the extracted layouts other than each drawn block's own rows
+and the model's parameter decks, ota_op at the crossings (past the sign-off's 30 minutes a
+corner: design notes), the model's parameter decks and the model at the crossings, the sf and
+fs corners, and the comparator's own noise.
