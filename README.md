@@ -68,7 +68,7 @@ from `make crossings` (doc/runs/crossings.txt).
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma, 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV | - | - | schematic comparator, extracted integrator; signoff run, cmp_offset |
-| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.019% | 0.094% | 0.008% | model; signoff run, model |
+| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.018% | 0.093% | 0.009% | model; signoff run, model |
 | model against transistors, 0.5 / 2.5 / 5 / 9 uA | within 2 counts | 0 / +1 / -1 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model and extracted core; signoff run, conv |
 | model's DAC on-events against the transistors' (project row) | within 10% | -12.9% worst (5 uA) | +35.1% worst (5 uA) | -5.1% worst | model and extracted core; signoff run, conv; unmet at two points, in signoff/pending |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL and model in Icarus; signoff run, logic |

@@ -75,7 +75,7 @@ each model and conv run took at its own corner. Crossing figures come from `make
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma of 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV (mean -0.22 mV, sigma 11.6 mV) | - | - | schematic comparator in the extracted integrator; signoff run, cmp_offset |
-| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.019% | 0.094% | 0.008% | model with the corner's block parameters; signoff run, model |
+| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.018% | 0.093% | 0.009% | model with the corner's block parameters; signoff run, model |
 | model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / +1 / -1 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; signoff run, conv |
 | DAC on-events of the window, model against transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 10% | 0 / -7.3 / **-12.9** / 0% | 0 / 0 / **+35.1** / +4.0% | 0 / -2.0 / -5.1 / 0% | model against the extracted core; signoff run, conv; **unmet at two points** (open items) |
 | logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL around the model, Icarus; signoff run, logic |
