@@ -28,9 +28,9 @@ module alacount_model (
   real idac, gdac, ileak, iloop, qerr, qnoise, vos, vout_min, vout_max, cint, c_node;
   real vs_start, vo_start;
   real overdrive_v[NOVER], tq_rise[NOVER], tq_fall[NOVER];
-  // network matrices, index [mode*16 + 4*i + j], mode 1 = pin parked
-  real phi[32], gam_sum[8], gam_pin[8];            // one clock
-  real phins[32], gamns_sum[8], gamns_pin[8];      // 1 ns, for any other interval
+  // network matrices, index [32*span + 16*mode + 4*i + j] and [8*span + 4*mode + i]:
+  // span 0 = one clock, 1 = one nanosecond (any other interval); mode 1 = pin parked
+  real phi[64], gam_sum[16], gam_pin[16];
   real jump[4];                                    // state per coulomb into sum
 
   // state
@@ -113,12 +113,12 @@ module alacount_model (
       for (i = 0; i < 4; i++) begin
         for (j = 0; j < 4; j++) begin
           phi[16*k + 4*i + j] = get($sformatf("%sphi_%0d%0d", tag, i, j));
-          phins[16*k + 4*i + j] = get($sformatf("%sphins_%0d%0d", tag, i, j));
+          phi[32 + 16*k + 4*i + j] = get($sformatf("%sphins_%0d%0d", tag, i, j));
         end
         gam_sum[4*k + i] = get($sformatf("%sgam_%0d", tag, i));
         gam_pin[4*k + i] = get($sformatf("%sgampin_%0d", tag, i));
-        gamns_sum[4*k + i] = get($sformatf("%sgamns_%0d", tag, i));
-        gamns_pin[4*k + i] = get($sformatf("%sgamnspin_%0d", tag, i));
+        gam_sum[8 + 4*k + i] = get($sformatf("%sgamns_%0d", tag, i));
+        gam_pin[8 + 4*k + i] = get($sformatf("%sgamnspin_%0d", tag, i));
       end
     end
     for (i = 0; i < 4; i++) jump[i] = get($sformatf("jump_%0d", i));
@@ -128,8 +128,6 @@ module alacount_model (
   // x over dt ns with the currents held: i_sum into sum, i_pin into the pin
   task advance(input real dt, input real i_sum, input real i_pin, input int mode);
     int steps, m, g;
-    m = 16 * mode;
-    g = 4 * mode;
     // vout held at a rail: the OTA moves no charge, sum and the pin take the input alone
     if (railed != 0 && x[0] * railed < 0) begin
       x[0] += (i_sum + i_pin) * dt * 1e-9 / (c_node + cint);
@@ -139,7 +137,18 @@ module alacount_model (
       return;
     end
     railed = 0;
+
+    // one clock in one step, any other interval in 1 ns steps
     if (dt > PERIOD_NS - 0.01 && dt < PERIOD_NS + 0.01) begin
+      steps = 1;
+      m = 16 * mode;
+      g = 4 * mode;
+    end else begin
+      steps = $rtoi(dt + 0.5);
+      m = 32 + 16 * mode;
+      g = 8 + 4 * mode;
+    end
+    repeat (steps) begin
       y[0] = phi[m+0]*x[0] + phi[m+1]*x[1] + phi[m+2]*x[2] + phi[m+3]*x[3]
            + gam_sum[g+0]*i_sum + gam_pin[g+0]*i_pin;
       y[1] = phi[m+4]*x[0] + phi[m+5]*x[1] + phi[m+6]*x[2] + phi[m+7]*x[3]
@@ -149,19 +158,6 @@ module alacount_model (
       y[3] = phi[m+12]*x[0] + phi[m+13]*x[1] + phi[m+14]*x[2] + phi[m+15]*x[3]
            + gam_sum[g+3]*i_sum + gam_pin[g+3]*i_pin;
       x[0] = y[0]; x[1] = y[1]; x[2] = y[2]; x[3] = y[3];
-    end else begin
-      steps = $rtoi(dt + 0.5);
-      repeat (steps) begin
-        y[0] = phins[m+0]*x[0] + phins[m+1]*x[1] + phins[m+2]*x[2] + phins[m+3]*x[3]
-             + gamns_sum[g+0]*i_sum + gamns_pin[g+0]*i_pin;
-        y[1] = phins[m+4]*x[0] + phins[m+5]*x[1] + phins[m+6]*x[2] + phins[m+7]*x[3]
-             + gamns_sum[g+1]*i_sum + gamns_pin[g+1]*i_pin;
-        y[2] = phins[m+8]*x[0] + phins[m+9]*x[1] + phins[m+10]*x[2] + phins[m+11]*x[3]
-             + gamns_sum[g+2]*i_sum + gamns_pin[g+2]*i_pin;
-        y[3] = phins[m+12]*x[0] + phins[m+13]*x[1] + phins[m+14]*x[2] + phins[m+15]*x[3]
-             + gamns_sum[g+3]*i_sum + gamns_pin[g+3]*i_pin;
-        x[0] = y[0]; x[1] = y[1]; x[2] = y[2]; x[3] = y[3];
-      end
     end
     clip();
   endtask
