@@ -78,12 +78,14 @@ low costs time or clarity.
        DC sweep moved to ``make spare``; recorded runs live outside CI
      - CI's duration and each bench's time, from the clean-clone ``.ci/run`` of 2026-12-21
        with the model (the channel's configuration on seven cores, the drawn blocks' beside
-       it on one): 1672 s in all; spec group 1144 s, faults 479 s (the dump fault's model
-       bench at three corners is the longest); conv 216 to 378 s a run (its transistor run 130
-       to 246 s, the parameter decks and the model the rest), model 288 to 326 s, dark 361 to
-       401 s, test 203 to 267 s, leak 105 to 144 s, flow 228 s, stab 21 to 34 s, cmp_offset 9
-       to 17 s a draw, match 1 to 2 s a draw, logic 3 s; signoff/ota.toml 1407 s on its one
-       core, beside the channel. Met (under 30 minutes, with about two minutes to spare)
+       it on one): 1649 s in all; spec group 1212 s, faults 394 s (the dump fault's model
+       bench at three corners is the longest); conv 294 to 346 s a run (its transistor run
+       about two thirds, the parameter decks and the model the rest), model 233 to 249 s,
+       dark 398 to 450 s, test 202 to 218 s, leak 97 to 113 s, flow 254 s, stab 21 to 34 s,
+       cmp_offset 9 to 17 s a draw, match 1 to 2 s a draw, logic 3 s; signoff/ota.toml about
+       1400 s on its one core, beside the channel. The spec group is near its floor: about
+       8,000 CPU-seconds of runs on seven cores. Met (under 30 minutes, with about two and a
+       half minutes to spare)
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium

@@ -260,6 +260,14 @@ section says it is about a layout.
   under one count at 65536 clocks; it read 1.28 counts off and 1.85 counts of INL. A
   window's count is fixed only to within a count by the integrator's state at each end, so
   the endpoint line can leave two counts with a perfect DAC. The test asks for under two.
+- CI took 1672 s with the model and its benches, two minutes under its 30, with 479 s in
+  the fault group: the planted dump fault's model bench waited for a free slot at one corner,
+  and its 50 windows of 65536 clocks ran in one Icarus process. Fix: the windows are shared
+  between two Icarus runs, and each window's noise seed is the bench's seed plus the
+  window's index, so the split changes no figure (a test runs one and two processes and
+  compares). The INL figures moved with the new seeds by at most 0.001% FS. The next
+  clean-clone run took 1649 s, 394 s in the fault group; its spec group took 1212 s against
+  1144 s before, with the same figures.
 
 ## The model's on-events
 
