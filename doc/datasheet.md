@@ -158,9 +158,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 is an estimate from .noise (model/decks/noise.sp): the OTA's input noise with the integrator's
 real loads, the sensor's 100 Mohm and the DAC unit while on, integrated over 1 kHz to 1 GHz
 with the weighting of one clock period. It gives 1.00 to 1.06 fC rms of charge per clock at the
-three corners, 0.1% of a count. Over a 256-clock window the noise charges add as a random walk
-but the loop's residue carries them to the next window, so the count's noise is well under a
-count; the model adds this charge each clock with a fixed seed. The comparator's own noise is
+three corners, 0.1% of a count. Over a 256-clock window the charges add as a random walk, to
+about 16 fC rms or 0.016 count, far below the count's own quantisation; the model adds this
+charge each clock with a fixed seed. The comparator's own noise is
 not in the estimate.
 
 ## Logic and flow
