@@ -88,13 +88,13 @@ flow:
 test: build
 	$(PY) -m pytest -q tests
 
-# The channel's configuration takes seven cores; the drawn blocks' own configurations run one
-# after another on the eighth, beside it, because their few long DC sweeps would leave
-# most cores idle. Each run's output is printed when both are done.
+# The channel's configuration takes all eight cores; the drawn blocks' own configurations
+# run one after another on one more, beside it, for their first minutes. Each run's output
+# is printed when both are done.
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build layout
 	@mkdir -p $(BUILD)/logs
-	@{ signoff run -j 7 $(CONFIG) > $(BUILD)/logs/alacount.log 2>&1; echo $$? > $(BUILD)/logs/alacount.rc; } & \
+	@{ signoff run -j 8 $(CONFIG) > $(BUILD)/logs/alacount.log 2>&1; echo $$? > $(BUILD)/logs/alacount.rc; } & \
 	{ for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
 	    signoff run -j 1 $$c > $(BUILD)/logs/$$n.log 2>&1; echo $$? > $(BUILD)/logs/$$n.rc; done; } & \
 	wait; status=0; \

@@ -21,20 +21,20 @@ set num_threads=1
 * The sweep starts below ground so that out reaches its upper edge at 1.98 V too.
 
 * no load: DC gain at 0.9 V
-dc vin -0.2 1.7 2m
+dc vin -0.2 1.7 5m
 let adb = db(abs(deriv(v(out)) / deriv(v(inn))))
 meas dc dc_gain_db find adb when v(out)=0.9
 
 * the OTA sources 12 uA
 alter iload dc = 12u
-dc vin -0.2 1.7 2m
+dc vin -0.2 1.7 5m
 let adb = db(abs(deriv(v(out)) / deriv(v(inn))))
 meas dc vout_hi_src12_v find v(out) when adb=40 rise=1
 meas dc vout_lo_src12_v find v(out) when adb=40 fall=1
 
 * the OTA sinks 12 uA
 alter iload dc = -12u
-dc vin -0.2 1.7 2m
+dc vin -0.2 1.7 5m
 let adb = db(abs(deriv(v(out)) / deriv(v(inn))))
 meas dc vout_hi_snk12_v find v(out) when adb=40 rise=1
 meas dc vout_lo_snk12_v find v(out) when adb=40 fall=1

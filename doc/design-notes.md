@@ -268,6 +268,15 @@ section says it is about a layout.
   compares). The INL figures moved with the new seeds by at most 0.001% FS. The next
   clean-clone run took 1649 s, 394 s in the fault group; its spec group took 1212 s against
   1144 s before, with the same figures.
+- A third and a fourth clean-clone run of the same figures took 1565 and 1879 s: the spec
+  group took 1117 to 1404 s from run to run on this machine, so the last one ran past CI's
+  30 minutes. The channel's configuration ran on seven cores while signoff/ota.toml held the
+  eighth for about 1400 s with its three DC sweeps of 951 points a corner, each point solved
+  from scratch in the sign-off's HSPICE compatibility mode. Fix: ota_drive sweeps in 5 mV
+  steps (its figures unchanged to the digits the datasheet gives: 1.461, 1.335 and 1.593 V,
+  0.332, 0.278 and 0.377 V, 65.1, 63.5 and 65.9 dB, and at ff, 85 C, 1.62 V 1.233 V, 0.375 V
+  and 63.8 dB; `signoff sim signoff/ota.toml ota_drive`, 2026-12-21), and the channel's
+  configuration takes all eight cores while the drawn blocks' run beside it on one more.
 
 ## The model's on-events
 
