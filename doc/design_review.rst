@@ -84,8 +84,11 @@ low costs time or clarity.
        dark 398 to 450 s, test 202 to 218 s, leak 97 to 113 s, flow 254 s, stab 21 to 34 s,
        cmp_offset 9 to 17 s a draw, match 1 to 2 s a draw, logic 3 s; signoff/ota.toml about
        1400 s on its one core, beside the channel. The spec group is near its floor: about
-       8,000 CPU-seconds of runs on seven cores. Met (under 30 minutes, with about two and a
-       half minutes to spare)
+       8,000 CPU-seconds of runs on seven cores. The same figures took 1565 and 1879 s in
+       two more runs (the spec group varies by a quarter from run to run on this machine).
+       With ota_drive in 5 mV steps and the channel on all eight cores: 1481 s, spec group
+       998 s, faults 417 s, signoff/ota.toml 565 s. Met (under 30 minutes); the 1879 s run
+       was not, before that change (design notes)
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium

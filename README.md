@@ -95,7 +95,7 @@ doc/plots/demo_5u.png of vout and the bits; a few minutes):
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; 1649 s on 8 cores in a clean-clone run of
+configuration in signoff/ and the pending list; 1481 s on 8 cores in a clean-clone run of
 2026-12-21):
 
     make check

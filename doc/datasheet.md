@@ -57,7 +57,7 @@ in "Corners and crossings" below.
 ## Electrical characteristics
 
 Figures on the final design come from the clean-clone `signoff run` of CI's command
-(`.ci/run`, 2026-12-21, 1649 s): the OTA, DAC and test branch from their extracted layouts,
+(`.ci/run`, 2026-12-21, 1481 s): the OTA, DAC and test branch from their extracted layouts,
 the bias block and the comparator from their schematics (build/signoff/alacount/spec/values.csv
 of that run). The model's figures come from the same run, with the block parameters that
 each model and conv run took at its own corner. Crossing figures come from `make crossings`

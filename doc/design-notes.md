@@ -276,7 +276,8 @@ section says it is about a layout.
   steps (its figures unchanged to the digits the datasheet gives: 1.461, 1.335 and 1.593 V,
   0.332, 0.278 and 0.377 V, 65.1, 63.5 and 65.9 dB, and at ff, 85 C, 1.62 V 1.233 V, 0.375 V
   and 63.8 dB; `signoff sim signoff/ota.toml ota_drive`, 2026-12-21), and the channel's
-  configuration takes all eight cores while the drawn blocks' run beside it on one more.
+  configuration takes all eight cores while the drawn blocks' run beside it on one more. The
+  next clean-clone run took 1481 s (spec group 998 s, faults 417 s, signoff/ota.toml 565 s).
 
 ## The model's on-events
 
