@@ -88,13 +88,15 @@ flow:
 test: build
 	$(PY) -m pytest -q tests
 
-# The channel's configuration takes all eight cores; the drawn blocks' own configurations
-# run one after another on one more, beside it, for their first minutes. Each run's output
-# is printed when both are done.
+# The channel's configuration takes every core; the drawn blocks' own configurations run one
+# after another on one more, beside it, for their first minutes. Each run's output is printed
+# when both are done.
+JOBS := $(shell nproc)
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build layout
 	@mkdir -p $(BUILD)/logs
-	@{ signoff run -j 8 $(CONFIG) > $(BUILD)/logs/alacount.log 2>&1; echo $$? > $(BUILD)/logs/alacount.rc; } & \
+	@echo "== signoff on $(JOBS) cores"
+	@{ signoff run -j $(JOBS) $(CONFIG) > $(BUILD)/logs/alacount.log 2>&1; echo $$? > $(BUILD)/logs/alacount.rc; } & \
 	{ for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
 	    signoff run -j 1 $$c > $(BUILD)/logs/$$n.log 2>&1; echo $$? > $(BUILD)/logs/$$n.rc; done; } & \
 	wait; status=0; \
@@ -108,9 +110,17 @@ signoff: build layout
 check: build test signoff
 
 # ---- the main job: the whole channel at 5 uA, typical ----------------------------------
+# signoff sim exits non-zero when any row at this point misses; the demo still draws its plot
+# and prints every row's verdict, and fails only when the simulation gave no count.
+DEMO_RUN := $(BUILD)/signoff/alacount.sim.conv/spec/conv/tt_iin_5u
 demo: build
-	signoff sim $(CONFIG) conv --corner tt --at iin=5u | tee $(BUILD)/demo.log
-	$(PY) meas/plot_conv.py $(BUILD)/signoff/alacount.sim.conv/spec/conv/tt_iin_5u/conv_wave.txt \
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) conv --corner tt --at iin=5u > $(BUILD)/demo.log 2>&1 || true
+	@grep -q '^conv tt iin=5u: count=' $(BUILD)/demo.log && test -s $(DEMO_RUN)/conv_wave.txt \
+	  || { cat $(BUILD)/demo.log; echo "demo: the simulation gave no count"; exit 1; }
+	@grep -o 'count=[0-9]*' $(BUILD)/demo.log | head -1
+	@grep '^row ' $(BUILD)/demo.log
+	$(PY) meas/plot_conv.py $(DEMO_RUN)/conv_wave.txt \
 	  doc/plots/demo_5u.png "Alacount conv at 5 uA, tt, ota, dac and test branch extracted (make demo)"
 
 # ---- recorded sweeps (results committed in doc/runs/, failures too) -------------------
@@ -144,9 +154,9 @@ CROSSINGS := ff_hot_lowv,ss_hot_highv,ss_cold_rclow,ff_hot_rchigh
 crossings: build
 	@mkdir -p $(RUNS)
 	{ echo "# make crossings: benches/blocks.toml (schematic) and benches/crossings.toml (ota, dac, testbranch extracted) through signoff sim, $$(date -u +%F)"; \
-	  signoff sim $(BLOCKS) ota_ac cmp_range dac_dc testbranch_start --corner ss_cold,$(CROSSINGS) -j 8 | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
-	  signoff sim benches/crossings.toml conv --corner $(CROSSINGS) --at iin=0.5u,9u -j 8 | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
-	  signoff sim benches/crossings.toml test leak tbstab stab --corner $(CROSSINGS) -j 8 | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
+	  signoff sim $(BLOCKS) ota_ac cmp_range dac_dc testbranch_start --corner ss_cold,$(CROSSINGS) -j $(JOBS) | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
+	  signoff sim benches/crossings.toml conv --corner $(CROSSINGS) --at iin=0.5u,9u -j $(JOBS) | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
+	  signoff sim benches/crossings.toml test leak tbstab stab --corner $(CROSSINGS) -j $(JOBS) | grep -v '^Not a sign-off' || echo "# signoff sim exited non-zero"; \
 	} | tee $(RUNS)/crossings.txt
 
 # linear gradients over the drawn positions (dac, and testbranch once drawn), tt
