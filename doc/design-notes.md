@@ -220,6 +220,16 @@ section says it is about a layout.
 - Whole-channel transients stepped at most 2 ns, the print step. Fix: a 20 ns step limit,
   which the clock and comparator edges still break up; a conv run takes about a third less.
 
+- signoff/ota.toml still took about 565 s of one core in every CI run, nearly all of it
+  ota_drive's three DC sweeps a corner (4 runs), each point a fresh operating point of the
+  extracted OTA in the sign-off's HSPICE compatibility mode. Fix: ota_drive takes the swing
+  from two slow transient ramps of a servoed OTA and the gain from one operating point, as
+  model/decks/ota.sp does. Six runs (three corners, each at its own supply and at 1.62 V) took
+  21 s against about 15 minutes, and every figure moved by at most 0.6 mV and 0.07 dB (ss_cold
+  1.3342 against 1.3348 V sourcing, 0.2778 against 0.2776 V sinking, 63.58 against 63.54 dB;
+  `signoff sim signoff/ota.toml ota_drive --corner tt,ss_cold,ff_hot`, old and new deck,
+  2026-12-21).
+
 ## Model parameters (model/params.py, model/decks/)
 
 - ota.sp took 1 to 2 minutes a corner under `signoff sim` (10 s by plain ngspice), with
