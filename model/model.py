@@ -17,13 +17,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loopfit  # noqa: E402
 import params  # noqa: E402
+from meas.residue import circuit_bits, on_events  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 10e-6
 PERIOD = 100e-9
-FIRST_FALL = 1.075e-6      # first falling clock edge of benches/channel.inc
 CONV_WINDOW = 256
 INL_WINDOW = 65536
 INL_INPUTS = np.linspace(0.01, 0.95, 50) * FULL_SCALE
@@ -124,12 +125,6 @@ def run_conv(vvp, params, iin, seed=1):
 
 
 # ---- figures ---------------------------------------------------------------------------------
-def on_events(bits):
-    """DAC on-events of a window: ones that follow a zero; bits[0] is the bit before it."""
-    bits = np.asarray(bits)
-    return int(np.sum((bits[1:] == 1) & (bits[:-1] == 0)))
-
-
 def inl_pct_fs(currents, counts, window):
     """Largest distance of the counts from the line through the first and last points, in %
     of the window."""
@@ -140,24 +135,6 @@ def inl_pct_fs(currents, counts, window):
     slope = (counts[-1] - counts[0]) / (currents[-1] - currents[0])
     line = counts[0] + slope * (currents - currents[0])
     return float(np.max(np.abs(counts - line)) / window * 100)
-
-
-def circuit_bits(wave_path, logic_path, vdd):
-    """The transistor channel's window as the logic sampled it: q at the 257 falling clock
-    edges up to the one that set valid first."""
-    logic = np.loadtxt(logic_path)
-    t_logic, valid = logic[:, 0], logic[:, 3]
-    high = np.nonzero(valid > vdd / 2)[0]
-    if len(high) == 0:
-        raise ValueError(f"{logic_path}: valid never rises")
-    t_valid = t_logic[high[0]]
-    last_edge = FIRST_FALL + np.floor((t_valid - FIRST_FALL) / PERIOD) * PERIOD
-    if t_valid - last_edge < 0.2e-9:
-        last_edge -= PERIOD
-    edges = last_edge - PERIOD * np.arange(CONV_WINDOW, -1, -1)
-    wave = np.loadtxt(wave_path)
-    q = np.interp(edges + 1e-9, wave[:, 0], wave[:, 3])
-    return (q > vdd / 2).astype(int)
 
 
 def loop_pulse_charges(values):

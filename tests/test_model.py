@@ -12,7 +12,7 @@ import loopfit  # noqa: E402
 import model  # noqa: E402
 
 
-# ---- INL and on-events -----------------------------------------------------------------------
+# ---- INL -------------------------------------------------------------------------------------
 def test_inl_of_a_straight_line_is_zero():
     i = np.linspace(1e-7, 9.5e-6, 20)
     assert model.inl_pct_fs(i, 3 + 6553.6e6 * i, 65536) == pytest.approx(0, abs=1e-9)
@@ -40,39 +40,6 @@ def test_inl_needs_points():
         model.inl_pct_fs([1, 2], [1, 2], 10)
     with pytest.raises(ValueError):
         model.inl_pct_fs([1, 2, 3], [1, 2], 10)
-
-
-def test_on_events_count_rising_bits_after_the_first():
-    assert model.on_events([0, 1, 1, 0, 1, 0]) == 2
-    assert model.on_events([1, 1, 1, 0, 1, 0]) == 1      # the bit before the window was a one
-    assert model.on_events([0, 0, 0, 0]) == 0
-    assert model.on_events([0, 1, 0, 1, 0, 1]) == 3
-
-
-def test_circuit_bits_sample_the_falling_edges_before_valid(tmp_path):
-    vdd = 1.8
-    rng = np.random.default_rng(3)
-    bits = rng.integers(0, 2, 400)
-    # q changes 2 ns after each rising edge (1.025 us + k T) and holds for the period
-    t = np.arange(0, 45e-6, 1e-9)
-    k = np.floor((t - 1.027e-6) / 100e-9).astype(int)
-    q = np.where(k >= 0, bits[np.clip(k, 0, 399)], 0) * vdd
-    np.savetxt(tmp_path / "wave.txt", np.column_stack([t, 0 * t, t, q]))
-    # the logic sets valid half a nanosecond after the falling edge of bit 300
-    t_valid = 1.075e-6 + 300 * 100e-9 + 0.5e-9
-    valid = np.where(t >= t_valid, vdd, 0.0)
-    np.savetxt(tmp_path / "logic.txt", np.column_stack([t, 0 * t, t, valid]))
-    got = model.circuit_bits(tmp_path / "wave.txt", tmp_path / "logic.txt", vdd)
-    assert len(got) == 257
-    assert list(got) == list(bits[300 - 256:301])
-
-
-def test_circuit_bits_without_valid_fail(tmp_path):
-    t = np.arange(0, 1e-6, 1e-9)
-    np.savetxt(tmp_path / "logic.txt", np.column_stack([t, t, t, 0 * t]))
-    np.savetxt(tmp_path / "wave.txt", np.column_stack([t, t, t, 0 * t]))
-    with pytest.raises(ValueError):
-        model.circuit_bits(tmp_path / "wave.txt", tmp_path / "logic.txt", 1.8)
 
 
 # ---- parameter file --------------------------------------------------------------------------
