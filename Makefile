@@ -16,7 +16,7 @@ RUNS := doc/runs
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all help netlists logic build layout layout-plots flow block test signoff check demo trim overrange spare crossings gradient plots model-plots clean
+.PHONY: all help netlists logic build layout layout-plots flow block test signoff check demo trim overrange spare crossings gradient linearity plots model-plots clean
 
 all: build
 
@@ -37,6 +37,7 @@ help:
 	@echo "make gradient   Vth and sheet-resistance gradients over the drawn positions, tt: doc/runs/gradient.txt"
 	@echo "make block BENCH=ota_ac CORNER=ss_cold   one block bench of benches/blocks.toml at one corner"
 	@echo "make crossings  block benches and the channel at the crossing corners: doc/runs/crossings.txt"
+	@echo "make linearity  conv at 11 inputs, each corner, residue-corrected: doc/runs/linearity.txt, doc/plots/linearity_inl.png"
 
 # ---- netlists: one xschem run a cell --------------------------------------------------
 # HOME/.xschem must exist and undo stays in memory, so that parallel runs do not exit 1
@@ -152,6 +153,22 @@ crossings: build
 # linear gradients over the drawn positions (dac, and testbranch once drawn), tt
 gradient: build layout
 	$(PY) meas/gradient.py $(RUNS)/gradient.txt
+
+# The channel's own INL: conv at 11 inputs from 1 to 95 % of full scale, off the rows' inputs,
+# each count corrected by the charge held at the window's two ends. One run a worker; the
+# model's INL goes beside it with LINEARITY_MODEL="tt=FILE ..." (model_inl.txt of make model-plots).
+LINEARITY_INPUTS := 0.1u,0.7u,1.3u,2.1u,3.3u,4.1u,5.2u,6.3u,7.4u,8.2u,9.5u
+LINEARITY_JOBS ?= $(shell nproc)
+LINEARITY_MODEL ?=
+LINEARITY_SIM = signoff sim $(SWEEPS) linearity --corner $(subst $(space),$(comma),$(CORNERS)) \
+  --at iin=$(LINEARITY_INPUTS) -j $(LINEARITY_JOBS)
+linearity: build
+	@mkdir -p $(RUNS) $(BUILD)/logs
+	$(LINEARITY_SIM) | tee $(BUILD)/logs/linearity.log
+	$(PY) meas/linearity.py --runs $(BUILD)/signoff/alacount-sweeps.sim.linearity/spec/linearity \
+	  --corners $(subst $(space),$(comma),$(CORNERS)) --inputs $(LINEARITY_INPUTS) \
+	  --command "$(LINEARITY_SIM)" $(foreach m,$(LINEARITY_MODEL),--model $(m)) \
+	  $(RUNS)/linearity.txt doc/plots/linearity_inl.png
 
 # the model's transfer curve and INL at each corner (its block parameters from each corner)
 MODEL_RUNS := $(BUILD)/signoff/alacount.sim.model/spec/model
