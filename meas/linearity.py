@@ -121,7 +121,10 @@ def write_text(path, command, date, results, summary):
         f"# {command}",
         "# n_corr: the window's ones plus the change of the charge held on Cint and the sensor's",
         "# 10 pF between the rising clock edges that bound the window, in counts of 1 pC;",
-        "# error: n_corr - Iin*256/10uA",
+        "# error: n_corr - Iin*256/10uA. The DAC follows q about 2 ns after each rising edge, so",
+        "# reading 1 ns before the bounding edges puts 3 ns of the bit before the window in place",
+        "# of the last bit's final 3 ns: n_corr is 0.03 counts low where the bit before the window",
+        "# is a one and the last bit a zero, and as much high the other way round.",
         "",
         f"{'corner':8} {'iin_ua':>7} {'ones':>5} {'on_events':>9} {'n_corr':>9} {'error':>8} "
         f"{'cint_pf':>8}",

@@ -1,5 +1,4 @@
-"""Residue-corrected count of one conv run: the window's ones plus the change of the charge
-held on Cint and the sensor between the clock edges that bound the window."""
+"""Residue-corrected count of a conv run: ones plus the change of charge on Cint and the sensor."""
 from __future__ import annotations
 
 import re
@@ -10,8 +9,7 @@ import numpy as np
 
 FULL_SCALE = 10e-6
 PERIOD = 100e-9
-FIRST_RISE = 1.025e-6          # first rising clock edge of benches/channel.inc
-FIRST_FALL = 1.075e-6
+FIRST_FALL = 1.075e-6          # first falling clock edge of benches/channel.inc
 WINDOW = 256
 COUNT_CHARGE = FULL_SCALE * PERIOD
 C_SENSOR = 10e-12
