@@ -144,8 +144,11 @@ def test_main_writes_the_table_and_plot_and_fails_on_a_missing_run(tmp_path):
     for text, pattern in patterns.items():
         (runs / f"tt_iin_{text}").mkdir(parents=True)
         quiet_run(runs / f"tt_iin_{text}", np.resize(pattern, 400), lambda t: np.full_like(t, 1.0))
+    model_iin = np.linspace(0.1e-6, 9.5e-6, 50)
+    np.savetxt(tmp_path / "model_inl.txt", np.column_stack([model_iin, model_iin * 6553.6e6]))
     args = ["--runs", str(runs), "--corners", "tt", "--inputs", "1u,2.5u,5u",
-            "--command", "signoff sim ...", str(tmp_path / "lin.txt"), str(tmp_path / "lin.png")]
+            "--command", "signoff sim ...", "--model", f"tt={tmp_path / 'model_inl.txt'}",
+            str(tmp_path / "lin.txt"), str(tmp_path / "lin.png")]
     assert linearity.main(args) == 0
     lines = (tmp_path / "lin.txt").read_text().splitlines()
     assert "UTC" in lines[0] and lines[1] == "# signoff sim ..."
@@ -156,3 +159,14 @@ def test_main_writes_the_table_and_plot_and_fails_on_a_missing_run(tmp_path):
     assert (tmp_path / "lin.png").stat().st_size > 1000
     shutil.rmtree(runs / "tt_iin_2.5u")
     assert linearity.main(args) != 0
+
+
+def test_model_inl_goes_beside_and_a_short_one_fails(tmp_path):
+    iin = np.linspace(0.1e-6, 9.5e-6, 50)
+    np.savetxt(tmp_path / "model_inl.txt", np.column_stack([iin, np.round(iin * 6553.6e6)]),
+               header="iin_a count (model, 65536 clocks)")
+    got_iin, inl = linearity.read_model_inl(tmp_path / "model_inl.txt")
+    assert len(got_iin) == 50 and np.max(np.abs(inl)) < 1 / 65536 * 100
+    np.savetxt(tmp_path / "short.txt", np.column_stack([iin[:2], iin[:2] * 6553.6e6]))
+    with pytest.raises(ValueError):
+        linearity.read_model_inl(tmp_path / "short.txt")
