@@ -230,6 +230,14 @@ section says it is about a layout.
   `signoff sim signoff/ota.toml ota_drive --corner tt,ss_cold,ff_hot`, old and new deck,
   2026-12-21).
 
+- reltol 1e-3 in place of 1e-4 was tried again for the channel's transients, since it takes
+  a conv run from about 6 to about 3.5 minutes. Not taken: at tt, over the 11 inputs of
+  `make linearity` (a copy of benches/sweeps.toml with reltol 1e-3, 2026-12-21), the counts
+  read up to 1.96 counts from ideal (4.1 and 8.2 uA) where reltol 1e-4 reads within 1.1, and
+  at 4.1 uA q sat so near the logic's threshold at a sampling edge that the window's sampled
+  ones (104) and the logic's count (103) disagreed. The channel's charge is not kept to a
+  hundredth of a count with the looser tolerance.
+
 ## Model parameters (model/params.py, model/decks/)
 
 - ota.sp took 1 to 2 minutes a corner under `signoff sim` (10 s by plain ngspice), with
