@@ -6,10 +6,9 @@
 // model's vout lags each step of charge as the transistors' does and its bit pattern follows
 // theirs. On each rising clock edge the model moves x over the past period with the currents of
 // that period, decides bit = vout < vos, and starts the DAC for the new period after the
-// comparator's delay at that overdrive; each on-event adds the DAC's per-pulse charge error, and
-// each clock a seeded noise charge. While it converts, a steady current carries what the
-// running loop loses beyond that per-pulse error (the loop-DAC bench). vout clips at the OTA's swing, and the charge it cannot
-// take then stays on sum and the sensor.
+// comparator's delay at that overdrive. Each on-event adds the charge the running loop leaves
+// on sum (the loop-DAC bench), each clock a seeded noise charge. vout clips at the OTA's swing,
+// and the charge it cannot take then stays on sum and the sensor.
 `timescale 1ns / 1ps
 
 module alacount_model (
@@ -25,8 +24,9 @@ module alacount_model (
   localparam int  MAXLINES = 400;
 
   // block parameters
-  real idac, gdac, ileak, iloop, qerr, qnoise, vos, vout_min, vout_max, cint, c_node;
+  real idac, gdac, ileak, qerr, qloop, cdac, qnoise, vos, vout_min, vout_max, cint, c_pin, c_node;
   real vs_start, vo_start;
+  real tq_latch_set, tq_latch_reset;
   real overdrive_v[NOVER], tq_rise[NOVER], tq_fall[NOVER];
   // network matrices, index [32*span + 16*mode + 4*i + j] and [8*span + 4*mode + i]:
   // span 0 = one clock, 1 = one nanosecond (any other interval); mode 1 = pin parked
@@ -35,13 +35,18 @@ module alacount_model (
 
   // state
   real    x[4], y[4];
-  real    vout, overdrive, delay;
+  real    vout, overdrive, delay, v_sum_edge;
   real    t_last;
   logic   bit_on, next_bit;
   int     railed;          // -1: vout at its lower rail, +1: at its upper rail
   int     on_events;
   int     seed;
   string  params_path;
+  real    q_held;          // charge on Cint and the sensor at the last rising edge
+
+  // pattern mode: the bench sets the bit, and the DAC's edges come after the latch's own delays
+  logic   pattern_on = 1'b0;
+  logic   pattern_bit = 1'b0;
 
   // ---- parameter file: "name = value" lines, # comments --------------------------------------
   string names[MAXLINES];
@@ -89,16 +94,20 @@ module alacount_model (
     idac = get("idac_a");
     gdac = get("gdac_s");
     ileak = get("ileak_a");
-    iloop = get("iloop_a");
     qerr = get("qerr_c");
+    qloop = get("qloop_c");
+    cdac = get("cdac_f");
     qnoise = get("qnoise_c");
     vos = get("vos_v");
     vout_min = get("vout_min_v") - 0.9;
     vout_max = get("vout_max_v") - 0.9;
     cint = get("cint_f");
-    c_node = get("c_sum_f") + get("c_pin_f");
+    c_pin = get("c_pin_f");
+    c_node = get("c_sum_f") + c_pin;
     vs_start = get("vs_start_v");
     vo_start = get("vo_start_v");
+    tq_latch_set = get("tq_latch_set_s");
+    tq_latch_reset = get("tq_latch_reset_s");
     overdrive_v[0] = 1e-3;
     overdrive_v[1] = 3e-3;
     overdrive_v[2] = 10e-3;
@@ -204,10 +213,8 @@ module alacount_model (
                          : (1 - w) * tq_fall[k] + w * tq_fall[k+1]);
   endfunction
 
-  // iloop: the steady error of the running loop beyond the DAC's own per-pulse charge
   function real sum_current;
-    return ileak + (hold ? 0.0 : iloop) + (tm ? idac / 8.0 : 0.0)
-           - (bit_on ? idac + gdac * x[0] : 0.0);
+    return ileak + (tm ? idac / 8.0 : 0.0) - (bit_on ? idac + gdac * x[0] : 0.0);
   endfunction
 
   task restart;
@@ -235,20 +242,32 @@ module alacount_model (
     if (!rst) begin
       advance($realtime - t_last, sum_current(), tm ? 0.0 : iin, tm);
       t_last = $realtime;
+      q_held = cint * (x[0] - x[2]) + c_pin * x[1];
+      v_sum_edge = x[0];
       vout = x[2];
       overdrive = vos - vout;
-      next_bit = !hold && overdrive > 0;
+      next_bit = pattern_on ? pattern_bit : !hold && overdrive > 0;
       delay = 0.0;
       if (next_bit != bit_on) begin
-        delay = delay_ns(next_bit, overdrive);
+        if (pattern_on) delay = 1e9 * (next_bit ? tq_latch_set : tq_latch_reset);
+        else delay = delay_ns(next_bit, overdrive);
         // the DAC edge comes late by the delay: the old state runs on for that long
         charge_into_sum((next_bit ? 1.0 : -1.0) * (idac + gdac * x[0]) * delay * 1e-9);
       end
+
+      // Charges of an on-event, each held by one parameter. The delays above (cmp.sp, clock
+      // to q through the StrongARM and the latch) place the DAC's edges. qerr is the DAC's
+      // own charge per pulse with sum held at vref (dacpulse.sp), qloop what the running loop
+      // adds to it there, and cdac the DAC's output node, which follows sum while the DAC is
+      // on and returns to the dump at turn-off. qloop and cdac come from the loop-DAC bench
+      // with q's own edges as reference, so they hold neither delay.
       if (next_bit && !bit_on) begin
         on_events++;
-        charge_into_sum(-qerr);
+        charge_into_sum(qloop - qerr);
       end
-      if (qnoise > 0) charge_into_sum(qnoise * $dist_normal(seed, 0, 1000000) / 1e6);
+      if (!next_bit && bit_on) charge_into_sum(-cdac * v_sum_edge);
+
+      if (qnoise > 0 && !pattern_on) charge_into_sum(qnoise * $dist_normal(seed, 0, 1000000) / 1e6);
       bit_on = next_bit;
       q <= #(delay) next_bit;
     end

@@ -1,7 +1,8 @@
 """Runs the real-number model: its block parameters at this corner, the model in Icarus, and
 the figures of the model and conv benches.
 
-  python3 model/model.py bench    block parameters, then INL over 1 to 95 % of full scale
+  python3 model/model.py bench    block parameters, the loop-DAC patterns on the model, then the
+                                  transfer curve and INL over 1 to 95 % of full scale
   python3 model/model.py conv     the transistor channel (benches/conv.sp), the block
                                   parameters and the model at the same input and start
   python3 model/model.py nominal FILE   a typical parameter set (for the logic bench and tests)
@@ -109,18 +110,33 @@ def run_long(vvp, params, currents, window, folder, seed=1, jobs=2):
 
 
 def run_conv(vvp, params, iin, seed=1):
-    """The model sequenced by the logic as in conv: count, and the window's bits with the one
-    before it."""
+    """The model sequenced by the logic as in conv: count, the window's bits with the one
+    before it, and the charge held at the rising edges of the window's first decision and
+    of the one after its last."""
     out = vvp_run(vvp, ["+mode=conv", f"+iin={iin:.9e}", f"+params={params}", f"+seed={seed}"])
     m = re.search(r"^count = (\d+)$", out, re.M)
-    rows = re.findall(r"^bit \d+ ([01]) ([01x]) \S+$", out, re.M)
+    rows = re.findall(r"^bit \d+ ([01]) ([01x]) \S+ (\S+)$", out, re.M)
     if not m or not rows:
         raise RuntimeError(f"the model printed no count:\n{out[-2000:]}")
     first_valid = next((i for i, r in enumerate(rows) if r[1] == "1"), None)
     if first_valid is None or first_valid < CONV_WINDOW + 1:
         raise RuntimeError("the model's logic gave no window")
     bits = [int(r[0]) for r in rows[first_valid - CONV_WINDOW - 1:first_valid]]
-    return int(m.group(1)), np.array(bits)
+    held = (float(rows[first_valid - CONV_WINDOW][2]), float(rows[first_valid][2]))
+    return int(m.group(1)), np.array(bits), held
+
+
+def run_pattern(vvp, params, folder):
+    """The model's DAC forced through the loop-DAC bench's patterns: the charge held and sum's
+    voltage at every rising edge, before its decision acts."""
+    bits, currents, _ = loopdac_clocks()
+    path = Path(folder) / "model_patterns.txt"
+    path.write_text("".join(f"{b} {i:.9e}\n" for b, i in zip(bits, currents)))
+    out = vvp_run(vvp, ["+mode=pattern", f"+patterns={path}", f"+params={params}"])
+    rows = re.findall(r"^held (\d+) (\S+) (\S+)$", out, re.M)
+    if [int(r[0]) for r in rows] != list(range(len(bits) + 1)):
+        raise RuntimeError(f"the model gave {len(rows)} of {len(bits) + 1} edges:\n{out[-2000:]}")
+    return np.array([float(r[1]) for r in rows]), np.array([float(r[2]) for r in rows])
 
 
 # ---- figures ---------------------------------------------------------------------------------
@@ -142,6 +158,37 @@ def inl_pct_fs(currents, counts, window):
     return float(np.max(np.abs(counts - line)) / window * 100)
 
 
+def corrected_count(ones, held):
+    """Ones of a window plus the change of charge held on Cint and the sensor between the two
+    rising edges that bound it, in counts (10 uA for one clock)."""
+    return ones + (held[1] - held[0]) / (FULL_SCALE * PERIOD)
+
+
+def transfer_figures(currents, counts, window):
+    """Gain error (%) and offset (counts) of the line through the first and last points."""
+    currents = np.asarray(currents, float)
+    counts = np.asarray(counts, float)
+    slope = (counts[-1] - counts[0]) / (currents[-1] - currents[0])
+    gain_err_pct = (slope * FULL_SCALE / window - 1) * 100
+    return gain_err_pct, counts[0] - slope * currents[0]
+
+
+def check_transfer(currents, counts, window):
+    """A converting loop: counts rise with the input and both end points lie within 2% of full
+    scale of ideal."""
+    currents = np.asarray(currents, float)
+    counts = np.asarray(counts, float)
+    if len(currents) < 2 or len(currents) != len(counts):
+        raise ValueError("the transfer check needs two points or more, one count each")
+    if not np.all(np.diff(counts) > 0):
+        raise RuntimeError("the counts do not rise with the input")
+    ideal = currents / FULL_SCALE * window
+    for k in (0, -1):
+        if abs(counts[k] - ideal[k]) > 0.02 * window:
+            raise RuntimeError(f"{counts[k]:.0f} counts at {currents[k] * 1e6:.3g} uA, ideal "
+                               f"{ideal[k]:.0f}: more than 2% of full scale off")
+
+
 def circuit_bits(wave_path, logic_path, vdd):
     """The transistor channel's window as the logic sampled it: q at the 257 falling clock
     edges up to the one that set valid first."""
@@ -160,26 +207,111 @@ def circuit_bits(wave_path, logic_path, vdd):
     return (q > vdd / 2).astype(int)
 
 
-def loop_pulse_charges(values):
-    """Charge into sum per on-event in the loop-DAC bench, patterns 1010 and 1100 at 5 uA:
-    the change of Cint's charge per pattern period, less what an exact 10 uA DAC would not
-    have left (idac_a's own error, which the model carries itself)."""
-    cint, idac = values["cint_f"], values["idac_a"]
-    alternate = cint * values["dvint_alt_v"] - (FULL_SCALE - idac) * PERIOD
-    pairs = cint * values["dvint_pair_v"] - 2 * (FULL_SCALE - idac) * PERIOD
-    return alternate, pairs
+# ---- the loop-DAC bench (model/decks/loopdac.sp) ---------------------------------------------
+# The deck's measurements in order: name, pattern, lead-in and periods. Each pattern runs at the
+# input that makes its density. Where that input changes, a lead-in of the pattern's own last
+# bits comes first, because the first period after the change reads up to 2 fC off and the
+# model's network does not follow that. Every pattern comes twice, after two different
+# patterns, so a memory of the one before shows as a difference. The deck's bit and input
+# sources follow this table (a test compares them).
+LOOPDAC = [
+    ("d1", "10000000", "", 1),
+    ("a1", "10", "10", 1),
+    ("b1", "1100", "", 1),
+    ("c1", "111000", "", 1),
+    ("b2", "1100", "", 1),
+    ("a2", "10", "", 1),
+    ("c2", "111000", "", 1),
+    ("d2", "10000000", "0000", 1),
+]
+LOOPDAC_FIRST_EDGE = 225e-9     # rising clock edge of the deck's first pattern bit
+LOOPDAC_PHASE = 1e-9            # the deck reads its state this long before a rising edge
 
 
-def loop_current(values):
-    """The running loop's steady error current at the 1100 pattern (one on-event in four
-    clocks), beyond the DAC's own per-pulse charge (qerr_c), which the model adds itself."""
-    _, pairs = loop_pulse_charges(values)
-    return (pairs + values["qerr_c"]) / (4 * PERIOD)
+def loopdac_clocks(table=LOOPDAC):
+    """Bit and input current of each pattern clock (the current flows from the clock's rising
+    edge to the next), and each measurement as (name, first clock, clocks, on-events, ones)."""
+    bits, currents, marks = [], [], []
+    for name, pattern, lead, periods in table:
+        if not re.fullmatch(r"1+0+", pattern) or not (pattern * len(lead)).endswith(lead):
+            raise ValueError(f"{name}: a pattern is one run of ones, then zeros, and its lead-in "
+                             "its own last bits")
+        current = FULL_SCALE * pattern.count("1") / len(pattern)
+        marks.append((name, len(bits) + len(lead), periods * len(pattern), periods,
+                      periods * pattern.count("1")))
+        for bit in lead + pattern * periods:
+            bits.append(int(bit))
+            currents.append(current)
+    return bits, currents, marks
+
+
+def held_charge(values, v_sum, v_out, v_pin):
+    """Charge held on Cint and the sensor, voltages from vref."""
+    return values["cint_f"] * (v_sum - v_out) + values["c_pin_f"] * v_pin
+
+
+def pattern_charge(held, mark, values):
+    """Charge left on sum per on-event over a measurement's periods: the change of the held
+    charge, less what an exact DAC at the clock edges would leave (idac_a's own error, which
+    the model carries itself). held[k] is the charge at clock k, before its decision acts."""
+    _, first, clocks, events, ones = mark
+    dac_error = (FULL_SCALE - values["idac_a"]) * PERIOD * ones
+    return (held[first + clocks] - held[first] - dac_error) / events
+
+
+def turn_off_edges(bits, mark):
+    """Clocks of a measurement whose rising edge turns the DAC off."""
+    _, first, clocks, _, _ = mark
+    return [k for k in range(first + 1, first + clocks + 1)
+            if bits[k - 1] and not (k < len(bits) and bits[k])]
+
+
+def loopdac_figures(wave_path, values):
+    """From the deck's waveform (v(sum), v(vout), v(iin), v(vref)): per measurement, the charge
+    left on sum per on-event and sum's voltage just before the turn-off edges (from vref)."""
+    wave = np.loadtxt(wave_path)
+    if wave.ndim != 2 or wave.shape[1] < 8:
+        raise ValueError(f"{wave_path}: expected time and v(sum), v(vout), v(iin), v(vref)")
+    t = wave[:, 0]
+    v_sum, v_out, v_pin = (wave[:, c] - wave[:, 7] for c in (1, 3, 5))
+    bits, _, marks = loopdac_clocks()
+    edges = LOOPDAC_FIRST_EDGE + PERIOD * np.arange(len(bits) + 1) - LOOPDAC_PHASE
+    if t[0] > edges[0] or t[-1] < edges[-1]:
+        raise ValueError(f"{wave_path}: the waveform does not cover the patterns")
+    held = held_charge(values, *(np.interp(edges, t, v) for v in (v_sum, v_out, v_pin)))
+    return pattern_figures(held, np.interp(edges, t, v_sum), values)
+
+
+def pattern_figures(held, v_sum, values):
+    """Charge per on-event and mean sum voltage at turn-off of each measurement, from the held
+    charge and sum's voltage at every rising edge of the patterns."""
+    bits, _, marks = loopdac_clocks()
+    return {mark[0]: (pattern_charge(held, mark, values),
+                      float(np.mean(v_sum[turn_off_edges(bits, mark)]))) for mark in marks}
+
+
+def loop_charge_fit(deck, own):
+    """qloop_c and cdac_f that bring the model's pattern figures onto the deck's. own holds the
+    model's figures without them, so the DAC's per-pulse charge (qerr_c) and the latch's delays
+    are in it already; the two parameters add qloop_c - cdac_f x v(sum) at turn-off per
+    on-event. Returns them and each measurement's miss (deck less fit)."""
+    names = list(deck)
+    if sorted(names) != sorted(own) or len(names) < 3:
+        raise ValueError("the fit needs the same three or more measurements from deck and model")
+    excess = np.array([deck[n][0] - own[n][0] for n in names])
+    v_off = np.array([own[n][1] for n in names])
+    if np.ptp(v_off) < 5e-3:
+        raise ValueError("the patterns' turn-off voltages span less than 5 mV")
+    fit = np.column_stack([np.ones_like(v_off), -v_off])
+    (qloop, cdac), *_ = np.linalg.lstsq(fit, excess, rcond=None)
+    misses = dict(zip(names, excess - fit @ [qloop, cdac]))
+    return dict(qloop_c=float(qloop), cdac_f=float(cdac)), misses
 
 
 # ---- block parameters ------------------------------------------------------------------------
-def block_params(folder, corner):
-    """Every parameter bench at this corner, then the loop fit: params.txt in folder."""
+def block_params(folder, corner, vvp):
+    """Every parameter bench at this corner, the loop fit and the loop-DAC charges: params.txt
+    in folder."""
     values = params.run_all(folder)
     gain = values["ota_gain"]
     fitted, rms_mv = loopfit.fit(Path(folder) / "loop_wave.txt", gain)
@@ -189,11 +321,21 @@ def block_params(folder, corner):
         print(f"loop_{name} = {fitted[name]:.4g}")
     print(f"loop_fit_rms_mv = {rms_mv:.3g}")
     values.update(loopfit.matrices(fitted, gain))
-    values["iloop_a"] = loop_current(values)
-    alternate, pairs = loop_pulse_charges(values)
-    print(f"loop_pulse_1010_fc = {alternate * 1e15:.3g}")
-    print(f"loop_pulse_1100_fc = {pairs * 1e15:.3g}")
-    print(f"iloop_na = {values['iloop_a'] * 1e9:.4g}")
+
+    # the loop-DAC charges, fitted through the model's own run of the same patterns
+    deck = loopdac_figures(Path(folder) / "loopdac_wave.txt", values)
+    values.update(qloop_c=0.0, cdac_f=0.0)
+    write_params(values, Path(folder) / "params_base.txt", f"block parameters at {corner}, "
+                 "no loop-DAC charge (model/model.py)")
+    held, v_sum = run_pattern(vvp, Path(folder) / "params_base.txt", folder)
+    charges, misses = loop_charge_fit(deck, pattern_figures(held, v_sum, values))
+    values.update(charges)
+    for name, (charge, v_off) in deck.items():
+        print(f"loopdac_{name}_fc = {charge * 1e15:.3f}")
+        print(f"loopdac_{name}_vsum_off_mv = {v_off * 1e3:.2f}")
+    print(f"qloop_fc = {values['qloop_c'] * 1e15:.3f}")
+    print(f"cdac_ff = {values['cdac_f'] * 1e15:.1f}")
+    print(f"loopdac_fit_worst_fc = {max(abs(m) for m in misses.values()) * 1e15:.3f}")
     path = Path(folder) / "params.txt"
     write_params(values, path, f"block parameters at {corner} (model/model.py)")
     return path
@@ -208,9 +350,9 @@ TYPICAL_GAIN = 1700.0
 
 
 def typical_params(**changes):
-    values = dict(idac_a=FULL_SCALE, gdac_s=0.0, ileak_a=0.0, iloop_a=0.0, qerr_c=0.0, qnoise_c=0.0,
-                  vos_v=0.0, vout_min_v=0.55, vout_max_v=1.2, vs_start_v=0.0, vo_start_v=0.0,
-                  ota_gain=TYPICAL_GAIN)
+    values = dict(idac_a=FULL_SCALE, gdac_s=0.0, ileak_a=0.0, qerr_c=0.0, qloop_c=0.0, cdac_f=0.0,
+                  qnoise_c=0.0, vos_v=0.0, vout_min_v=0.55, vout_max_v=1.2, vs_start_v=0.0,
+                  vo_start_v=0.0, tq_latch_set_s=0.0, tq_latch_reset_s=0.0, ota_gain=TYPICAL_GAIN)
     for mv in (1, 3, 10, 30, 100):
         values[f"tq_rise_s_{mv}m"] = 2e-9
         values[f"tq_fall_s_{mv}m"] = 2e-9
@@ -241,17 +383,38 @@ def run_folder():
     return folder
 
 
+def pattern_bench(vvp, params_path, folder):
+    """The model through the loop-DAC bench's patterns, against the deck's own figures."""
+    values = read_params(params_path)
+    deck = loopdac_figures(Path(folder) / "loopdac_wave.txt", values)
+    own = pattern_figures(*run_pattern(vvp, params_path, folder), values)
+    for name, (charge, _) in own.items():
+        print(f"pattern_{name}_fc = {charge * 1e15:.3f}")
+    worst = max(abs(own[n][0] - deck[n][0]) for n in deck)
+    print(f"pattern_worst_fc = {worst * 1e15:.3f}")
+
+
+def inl_bench(vvp, params_path, folder, currents=INL_INPUTS, window=INL_WINDOW):
+    """Transfer curve and INL; fails unless the loop converts."""
+    counts, _ = run_long(vvp, params_path, currents, window, folder)
+    with open(Path(folder) / "model_inl.txt", "w") as f:
+        f.write(f"# iin_a count (model, {window} clocks)\n")
+        for i, c in zip(currents, counts):
+            f.write(f"{i:.6e} {c}\n")
+    gain_err_pct, offset = transfer_figures(currents, counts, window)
+    print(f"gain_err_pct = {gain_err_pct:.4f}")
+    print(f"offset_counts = {offset:.2f}")
+    print(f"inl_pct_fs = {inl_pct_fs(currents, counts, window):.4f}")
+    check_transfer(currents, counts, window)
+
+
 def bench():
     corner = env("SIGNOFF_CORNER")
     folder = run_folder()
-    params_path = block_params(folder, corner)
     vvp = compile_bench(folder)
-    counts, _ = run_long(vvp, params_path, INL_INPUTS, INL_WINDOW, folder)
-    with open(folder / "model_inl.txt", "w") as f:
-        f.write("# iin_a count (model, 65536 clocks)\n")
-        for i, c in zip(INL_INPUTS, counts):
-            f.write(f"{i:.6e} {c}\n")
-    print(f"inl_pct_fs = {inl_pct_fs(INL_INPUTS, counts, INL_WINDOW):.4f}")
+    params_path = block_params(folder, corner, vvp)
+    pattern_bench(vvp, params_path, folder)
+    inl_bench(vvp, params_path, folder)
 
 
 def conv_deck(iin):
@@ -283,11 +446,13 @@ def conv():
     on_circuit = on_events(bits)
 
     # model
-    params_path = block_params(folder, corner)
     vvp = compile_bench(folder)
-    count_model, bits_model = run_conv(vvp, params_path, iin)
+    params_path = block_params(folder, corner, vvp)
+    count_model, bits_model, held = run_conv(vvp, params_path, iin)
     on_model = on_events(bits_model)
     print(f"count_model = {count_model}")
+    ideal = iin / FULL_SCALE * CONV_WINDOW
+    print(f"err_corr_model = {corrected_count(count_model, held) - ideal:.4f}")
     print(f"diff_counts = {count_model - count_circuit}")
     print(f"on_events_circuit = {on_circuit}")
     print(f"on_events_model = {on_model}")

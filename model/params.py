@@ -18,7 +18,7 @@ NAMES = (
     ["idac_a", "gdac_s", "ileak_a", "qerr_c", "ota_gain", "vout_min_v", "vout_max_v", "vos_v"]
     + [f"tq_rise_s_{od}" for od in OVERDRIVES]
     + [f"tq_fall_s_{od}" for od in OVERDRIVES]
-    + ["qnoise_c", "vs_start_v", "vo_start_v", "dvint_alt_v", "dvint_pair_v"]
+    + ["qnoise_c", "vs_start_v", "vo_start_v", "tq_latch_set_s", "tq_latch_reset_s"]
 )
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
