@@ -259,15 +259,17 @@ module alacount_model (
       // to q through the StrongARM and the latch) place the DAC's edges. qerr is the DAC's
       // own charge per pulse with sum held at vref (dacpulse.sp), qloop what the running loop
       // adds to it there, and cdac the DAC's output node, which follows sum while the DAC is
-      // on and returns to the dump at turn-off. qloop and cdac come from the loop-DAC bench
-      // with q's own edges as reference, so they hold neither delay.
+      // on and returns to the dump at turn-off. model.py fits qloop and cdac to the loop-DAC
+      // bench through the pattern mode, which applies qerr and the latch's own delays, so
+      // they hold neither.
       if (next_bit && !bit_on) begin
         on_events++;
         charge_into_sum(qloop - qerr);
       end
       if (!next_bit && bit_on) charge_into_sum(-cdac * v_sum_edge);
 
-      if (qnoise > 0 && !pattern_on) charge_into_sum(qnoise * $dist_normal(seed, 0, 1000000) / 1e6);
+      if (qnoise > 0 && !pattern_on)
+        charge_into_sum(qnoise * $dist_normal(seed, 0, 1000000) / 1e6);
       bit_on = next_bit;
       q <= #(delay) next_bit;
     end

@@ -226,6 +226,7 @@ LOOPDAC = [
 ]
 LOOPDAC_FIRST_EDGE = 225e-9     # rising clock edge of the deck's first pattern bit
 LOOPDAC_PHASE = 1e-9            # the deck reads its state this long before a rising edge
+PATTERN_LIMIT = 1e-15           # the model's pattern figures against the deck's
 
 
 def loopdac_clocks(table=LOOPDAC):
@@ -384,7 +385,8 @@ def run_folder():
 
 
 def pattern_bench(vvp, params_path, folder):
-    """The model through the loop-DAC bench's patterns, against the deck's own figures."""
+    """The model through the loop-DAC bench's patterns, against the deck's own figures: the
+    largest distance."""
     values = read_params(params_path)
     deck = loopdac_figures(Path(folder) / "loopdac_wave.txt", values)
     own = pattern_figures(*run_pattern(vvp, params_path, folder), values)
@@ -392,6 +394,7 @@ def pattern_bench(vvp, params_path, folder):
         print(f"pattern_{name}_fc = {charge * 1e15:.3f}")
     worst = max(abs(own[n][0] - deck[n][0]) for n in deck)
     print(f"pattern_worst_fc = {worst * 1e15:.3f}")
+    return worst
 
 
 def inl_bench(vvp, params_path, folder, currents=INL_INPUTS, window=INL_WINDOW):
@@ -413,8 +416,10 @@ def bench():
     folder = run_folder()
     vvp = compile_bench(folder)
     params_path = block_params(folder, corner, vvp)
-    pattern_bench(vvp, params_path, folder)
+    worst = pattern_bench(vvp, params_path, folder)
     inl_bench(vvp, params_path, folder)
+    if worst > PATTERN_LIMIT:
+        raise RuntimeError(f"the model misses a loop-DAC pattern by {worst * 1e15:.2f} fC")
 
 
 def conv_deck(iin):

@@ -326,6 +326,17 @@ def test_pattern_mode_ignores_the_comparator_and_noise(vvp, tmp_path):
     assert other == pytest.approx(base, abs=1e-21)
 
 
+def test_pattern_bench_gives_the_distance_to_the_deck(vvp, tmp_path):
+    values = model.typical_params(qloop_c=6e-15)
+    loopdac_wave(tmp_path / "loopdac_wave.txt", values, 6e-15, -0.02)
+    model.write_params(values, tmp_path / "p.txt", "test")
+    near = model.pattern_bench(vvp, tmp_path / "p.txt", tmp_path)
+    model.write_params(model.typical_params(qloop_c=3e-15), tmp_path / "p.txt", "test")
+    far = model.pattern_bench(vvp, tmp_path / "p.txt", tmp_path)
+    assert near < model.PATTERN_LIMIT < far
+    assert far == pytest.approx(3e-15, abs=0.6e-15)
+
+
 def test_pattern_mode_matches_the_recorded_deck_at_tt(vvp, tmp_path):
     # params.txt and the deck's figures of one tt model run (doc/blocks/model-parameters.md)
     recorded = model.read_params(ROOT / "tests/cases/loopdac_tt_deck.txt")

@@ -278,6 +278,27 @@ section says it is about a layout.
   and 63.8 dB; `signoff sim signoff/ota.toml ota_drive`, 2026-12-21), and the channel's
   configuration takes all eight cores while the drawn blocks' run beside it on one more. The
   next clean-clone run took 1481 s (spec group 998 s, faults 417 s, signoff/ota.toml 565 s).
+- The model's INL (0.018% FS at tt) left out what bends the transistors' transfer curve.
+  Cause: the running loop's extra charge was a steady current (iloop_a), which the endpoint
+  line removes, while the transistors lose it at each on-event, and more where sum ends a
+  pulse further below vref. Fix: the model adds qloop_c at each on-event and cdac_f x v(sum)
+  at each turn-off, fitted to the loop-DAC bench through the model's own pattern mode
+  (doc/blocks/model-parameters.md). The model's INL is now 0.1425, 0.0953 and 0.1376% FS at
+  tt, ss_cold and ff_hot, and its pattern figures lie within 0.36 fC of the deck's.
+- The loop-DAC bench's first figures put 1010 far above 1100 (9.5 against 5.4 fC per
+  on-event, tt). Cause: 1010 ran first, from 0.45 us after rst fell and 1.5 us after the
+  supply ramp, while vgn still rose by 4 mV (time constant about 0.3 us), so the DAC's current
+  climbed through that measurement. Fix: the deck starts from the operating point with
+  rst = 1. Settled, the same core leaves 3.9 to 4.2 fC at 1010 and 4.9 to 5.2 fC at 1100.
+- One period of 1100 read anything from 4.6 to 6.4 fC in runs of the loop-DAC bench that
+  differed only in the patterns around it. Cause: the sign-off's reltol of 1e-4 allows about
+  90 uV at 0.9 V, 0.45 fC on Cint, on figures of a few femtocoulombs. Fix: reltol 1e-5 in that
+  deck (five periods in a row within 0.3 fC), paid for by leaving the StrongARM out (its
+  kickback adds about 0.25 fC per on-event; with it the run is 1.7 times as long) and a 5 ns
+  step limit (figures within 0.25 fC of 2 ns).
+- The first period after a change of input current read up to 2 fC away from the pattern's
+  later periods (111000 after one in eight, tt), which the model's network does not follow.
+  Fix: the input changes only at a lead-in of the pattern's own last bits.
 
 ## The model's on-events
 

@@ -16,8 +16,8 @@ is not printed exactly once, when a value is not a finite number, or when two de
 same name. `params.read(path)` reads the file back and fails on a missing file, a garbled
 line, a duplicate, an unknown name or a missing one.
 
-This page covers the DAC, leakage and OTA parameters. The comparator's and the integrator
-loop's decks follow the same rules.
+This page covers the DAC, leakage and OTA parameters and the charge the running loop leaves
+at each DAC on-event. The comparator's and the integrator loop's decks follow the same rules.
 
 ## Parameters and their benches
 
@@ -29,6 +29,8 @@ loop's decks follow the same rules.
 | qerr_c | C | dacpulse.sp | charge drawn out of sum by one q pulse after a long low, minus idac times the pulse's width, positive when the pulse removes more than a quantum |
 | ota_gain | V/V | ota.sp | OTA DC gain at vout = 0.9 V, no load |
 | vout_min_v, vout_max_v | V | ota.sp | lowest and highest vout at which the OTA's gain is still 40 dB while it sources 12 uA and while it sinks 12 uA (the narrower edge of the two) |
+| tq_latch_set_s, tq_latch_reset_s | s | loopdac.sp | the SR latch's delay from the clock at the comparator's pin to q at half swing, set and reset by the pattern (the model's pattern mode only) |
+| qloop_c, cdac_f | C, F | loopdac.sp, fitted by model.py | the running loop's charge into sum at each on-event beyond qerr_c, and the capacitance whose charge cdac_f x v(sum) each turn-off leaves on sum (next section) |
 
 **dac.sp.** The DAC cell alone, with itest held at 1.0 V where the test branch keeps it. At
 DC its neighbours touch it only through gates on vgn and vcn (bias block) and through its own
@@ -109,6 +111,109 @@ recharge the output node and the collapsed units from sum.
 | extracted, dump switch on avss | +2547 fC | +1881 fC | +2594 fC |
 | schematic (tt) | -0.431 fC | | |
 | schematic, dump switch on avss (tt) | +2347 fC | | |
+
+## The running loop's charge per on-event (loopdac.sp)
+
+In the running loop each DAC pulse leaves a few femtocoulombs on Cint beyond its quantum, and
+how much depends on the bits around it. loopdac.sp measures that on the channel's own core.
+The comparator is the real SR latch alone, set and reset by a fixed bit pattern while the
+clock is high, as the StrongARM would. Everything else is the channel's: OTA, Cint, DAC, test
+branch, the sensor behind the release switch and the dump on vref. The run starts from the
+operating point with rst = 1, so the bias is settled, and the first pattern starts 50 ns after
+rst falls. The patterns follow each other in this order, each at the input that makes its
+density (the table LOOPDAC in model/model.py, which a test holds the deck's sources to):
+
+| measurement | pattern | input | lead-in | follows |
+|---|---|---|---|---|
+| d1 | 10000000 | 1.25 uA | | the reset |
+| a1 | 10 | 5 uA | 10 | d1 |
+| b1 | 1100 | 5 uA | | a1 |
+| c1 | 111000 | 5 uA | | b1 |
+| b2 | 1100 | 5 uA | | c1 |
+| a2 | 10 | 5 uA | | b2 |
+| c2 | 111000 | 5 uA | | a2 |
+| d2 | 10000000 | 1.25 uA | 0000 | c2 |
+
+Each pattern is read over one period, 1 ns before the rising edges that bound it. model.py
+takes the change of the charge held on Cint and the sensor, cint_f x (v(sum) - v(vout)) +
+c_pin_f x v(pin) with voltages from vref, less what an exact DAC switching at the clock edges
+would leave ((10 uA - idac_a) x 100 ns a one, which the model carries through idac_a), and
+divides it by the on-events. A positive figure is charge left on sum: the pulse took out less
+than a quantum (qerr_c counts the other way). With the clock edges as reference, the figure
+holds the DAC's own per-pulse charge, the latch's set and reset delays (idac_a x (t_set -
+t_reset), -0.55 fC at tt) and what the loop adds.
+
+The input changes only at a lead-in. The first period after a change of input reads up to
+2 fC away from the same pattern's later periods (111000 right after one in eight: 3.8 against
+6.0 fC after 1100, tt, at reltol 1e-4), and the model's network does not follow that. Two
+clocks of 10 before a1 and four zeros before d2 take it out.
+
+### What sets the charge
+
+Across patterns the charge follows sum's voltage at the turn-off edge, not the gap since the
+last on-event or the pulse's length. The DAC's output node (the steering pair's common source
+and its wiring) follows sum while the DAC is on and returns to the dump at vref when it turns
+off, so a pulse that ends with sum below vref takes that node's charge, C x v(sum), less out
+of sum. Sum sits lower at the end of a pulse when the input is small, so one in eight leaves
+the most. Exploratory runs at tt of the same set-up over nine patterns (10, 100, 1000,
+100000, one in eight, 110, 1110, 1100, 111000; inputs 1.25 to 7.5 uA; two or three periods
+each; reltol 1e-4 with the StrongARM; by hand, not kept) gave, with q's edges as reference,
+8.5 fC at -32 mV (one in eight) down to 2.5 fC at -11 mV (1110). A line, 0.03 fC + 258 fF x
+(-v(sum)), met every period within 0.45 fC but one period of 1110 (1.1 fC, a period 1.3 fC
+away from the next one of the same pattern). Neither kind of gap fits alone: 1110 and 1000
+both repeat every four clocks (2.5 against 7.0 fC), and 1110 and 10 both have one zero before
+the pulse (2.5 against 4.6 fC).
+
+The model therefore adds, at each on-event, -qerr_c + qloop_c, and at each turn-off -cdac_f x
+v(sum), with v(sum) its own state at that rising edge. The comparator's delays from cmp.sp
+(StrongARM and latch) place the DAC's edges as before. model.py fits qloop_c and cdac_f
+through the model itself: it runs the model's pattern mode (`tb_model.sv +mode=pattern`: the
+model's DAC forced through the same bits and inputs, the latch's delays from this deck in
+place of the comparator's, no noise) once with both at zero, and fits them to the deck's
+figures less the model's. The model's own run already holds qerr_c and the latch's delays, so
+the two parameters hold only what the loop adds. The model bench runs the pattern mode again
+with the fitted set and prints each figure (`pattern_NAME_fc`) and the largest distance from
+the deck's (`pattern_worst_fc`).
+
+### Figures
+
+From `signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 2`
+(2026-12-21), extracted OTA, DAC and test branch. Each cell gives the deck's charge per
+on-event, v(sum) at turn-off, and the model's pattern mode with the fitted set.
+
+| measurement | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| d1, 10000000 | 7.71 fC, -32.9 mV, model 7.73 | 2.32 fC, -31.3 mV, model 2.33 | 7.79 fC, -35.6 mV, model 7.85 |
+| a1, 10 | 3.92 fC, -16.3 mV, model 4.08 | 1.48 fC, -18.1 mV, model 1.84 | 3.66 fC, -17.6 mV, model 3.80 |
+| b1, 1100 | 4.89 fC, -21.4 mV, model 5.11 | 1.52 fC, -19.0 mV, model 1.78 | 4.65 fC, -23.5 mV, model 4.85 |
+| c1, 111000 | 5.71 fC, -22.5 mV, model 5.52 | 1.87 fC, -19.8 mV, model 1.80 | 5.77 fC, -24.7 mV, model 5.51 |
+| b2, 1100 | 5.20 fC, -21.1 mV, model 5.17 | 2.28 fC, -18.4 mV, model 2.04 | 5.23 fC, -23.2 mV, model 5.22 |
+| a2, 10 | 4.22 fC, -15.2 mV, model 3.96 | 2.41 fC, -16.1 mV, model 2.07 | 3.94 fC, -16.5 mV, model 3.92 |
+| c2, 111000 | 5.27 fC, -22.5 mV, model 5.44 | 1.59 fC, -19.9 mV, model 1.74 | 5.34 fC, -24.7 mV, model 5.18 |
+| d2, 10000000 | 7.75 fC, -32.4 mV, model 7.66 | 2.83 fC, -30.3 mV, model 2.71 | 7.88 fC, -35.0 mV, model 7.90 |
+| largest distance, model to deck | 0.26 fC | 0.36 fC | 0.26 fC |
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| qloop_c | +0.07 fC | -0.94 fC | +0.17 fC |
+| cdac_f | 222 fF | 45 fF | 231 fF |
+| tq_latch_set_s / tq_latch_reset_s | 0.495 / 0.550 ns | 0.795 / 0.862 ns | 0.356 / 0.404 ns |
+
+The same pattern after two different patterns reads within 0.6 fC at tt and ff_hot (a1 and
+a2, b1 and b2, c1 and c2, d1 and d2), and within 0.93 fC at ss_cold, where the release switch
+(11.9 kohm) and the sensor settle over about a period. That memory is real, and the model
+follows little of it: its misses above are mostly these differences split in two. At ss_cold
+the charge is smaller and its slope with v(sum) a fifth of tt's.
+
+The model's INL with these charges is 0.1425% FS at tt, 0.0953% at ss_cold and 0.1376% at
+ff_hot (the model bench of the same run), against 0.018, 0.093 and 0.009% when the loop's
+charge was a steady current, which the endpoint line removed.
+
+Two figures were not taken from the deck. The StrongARM is left out: clocked on vout and vref
+it makes the run 1.7 times as long, and its kickback adds about 0.25 fC per on-event (1100 and
+one in eight at tt, the same patterns with and without it by hand). And the deck runs with
+reltol 1e-5: at the sign-off's 1e-4 one period of 1100 read anything from 4.6 to 6.4 fC in
+runs with different neighbours, while five periods in a row at 1e-5 spread over 0.3 fC.
 
 ## Running the decks by hand
 
