@@ -307,7 +307,7 @@ transistors' at every corner and input. At 0.5 and 9 uA the bits are isolated an
 attempt matches. At 2.5 and 5 uA the transistors sit in limit cycles (1000 against 0110000,
 111000 against 1100, 0110 against 1010) and move from one to another on a drift of a
 fraction of a millivolt a clock, so which cycle a window spends its time in hangs on
-details of a few femtocoulombs. Three attempts, each run as conv at the three corners and
+details of a few femtocoulombs. Four attempts, each run as conv at the three corners and
 four inputs through `signoff sim` (2026-12-21), extracted OTA, DAC and test branch:
 
 | attempt | model | within 10% | misses |
@@ -315,9 +315,14 @@ four inputs through `signoff sim` (2026-12-21), extracted OTA, DAC and test bran
 | 1 | the loop network fitted to the loop bench; DAC per-pulse charge from dacpulse.sp, comparator delays from cmp.sp | 9 of 12 | tt 2.5 uA +16.4%, ff_hot 2.5 uA -36.0%, ff_hot 5 uA -28.8% |
 | 2 | as 1, with the per-pulse charge of the running loop (loopdac.sp, 1010 and 1100) as a charge per on-event that grows as on-events crowd together | 6 of 12 | tt 2.5 and 5 uA, ss_cold 5 uA, ff_hot 2.5 and 5 uA (16 to 36%) |
 | 3 | as 1, with the running loop's steady error beyond the DAC's own per-pulse charge (loopdac.sp, 1100 pattern) as a current while converting | 10 of 12 | ss_cold 5 uA +35.1% (127 against 94), tt 5 uA -12.9% (54 against 62) |
+| 4 | as 1, with the running loop's charge at each on-event and turn-off (loopdac.sp, four patterns in both orders from a settled bias; qloop_c and cdac_f) in place of the steady current | 9 of 12 | tt 5 uA -16.1% (52 against 62), tt 2.5 uA -10.9% (49 against 55), ff_hot 5 uA -10.2% (53 against 59) |
 
-Attempt 3 is the model. Attempt 2 was run on the parameter files of attempt 1's runs with
-the loop bench's figures added by hand, through the model's own Icarus bench. Adding the
-DAC's own per-pulse charge once more to attempt 3's current put all twelve points within
-10%, but that counts one charge twice and was not taken. The agreement row (counts within 2)
-holds in every attempt.
+Attempt 4 is the model, because its INL holds the charge lost at each on-event, which attempt
+3's steady current left to the endpoint line. It meets ss_cold 5 uA (+8.5%, 102 against 94),
+where attempt 3 was furthest off, and misses three other points (`signoff sim
+signoff/alacount.toml conv --corner tt,ss_cold,ff_hot --at iin=0.5u,5u -j 2`, then
+`--corner tt` and `--corner ss_cold,ff_hot` with `--at iin=2.5u,9u`). Attempt 2 was run on
+the parameter files of attempt 1's runs with the loop bench's figures added by hand, through
+the model's own Icarus bench. Adding the DAC's own per-pulse charge once more to attempt 3's
+current put all twelve points within 10%, but that counts one charge twice and was not
+taken. The agreement row (counts within 2) holds in every attempt.

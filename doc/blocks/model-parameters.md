@@ -138,8 +138,8 @@ Each pattern is read over one period, 1 ns before the rising edges that bound it
 takes the change of the charge held on Cint and the sensor, cint_f x (v(sum) - v(vout)) +
 c_pin_f x v(pin) with voltages from vref, less what an exact DAC switching at the clock edges
 would leave ((10 uA - idac_a) x 100 ns a one, which the model carries through idac_a), and
-divides it by the on-events. A positive figure is charge left on sum: the pulse took out less
-than a quantum (qerr_c counts the other way). With the clock edges as reference, the figure
+divides it by the on-events. A positive figure is charge left on sum, so the pulse took out
+less than a quantum (qerr_c counts the other way). With the clock edges as reference, the figure
 holds the DAC's own per-pulse charge, the latch's set and reset delays (idac_a x (t_set -
 t_reset), -0.55 fC at tt) and what the loop adds.
 
@@ -167,13 +167,13 @@ the pulse (2.5 against 4.6 fC).
 The model therefore adds, at each on-event, -qerr_c + qloop_c, and at each turn-off -cdac_f x
 v(sum), with v(sum) its own state at that rising edge. The comparator's delays from cmp.sp
 (StrongARM and latch) place the DAC's edges as before. model.py fits qloop_c and cdac_f
-through the model itself: it runs the model's pattern mode (`tb_model.sv +mode=pattern`: the
-model's DAC forced through the same bits and inputs, the latch's delays from this deck in
-place of the comparator's, no noise) once with both at zero, and fits them to the deck's
-figures less the model's. The model's own run already holds qerr_c and the latch's delays, so
+through the model itself. It runs the model's pattern mode once with both at zero and fits
+them to the deck's figures less the model's. In that mode (`tb_model.sv +mode=pattern`) the
+model's DAC follows the deck's bits and inputs, with the latch's delays from this deck in place
+of the comparator's and no noise. The model's own run already holds qerr_c and the latch's delays, so
 the two parameters hold only what the loop adds. The model bench runs the pattern mode again
-with the fitted set and prints each figure (`pattern_NAME_fc`) and the largest distance from
-the deck's (`pattern_worst_fc`).
+with the fitted set, prints each figure (`pattern_NAME_fc`) and the largest distance from the
+deck's (`pattern_worst_fc`), and fails when that distance is over 1 fC.
 
 ### Figures
 
@@ -209,7 +209,11 @@ The model's INL with these charges is 0.1425% FS at tt, 0.0953% at ss_cold and 0
 ff_hot (the model bench of the same run), against 0.018, 0.093 and 0.009% when the loop's
 charge was a steady current, which the endpoint line removed.
 
-Two figures were not taken from the deck. The StrongARM is left out: clocked on vout and vref
+The deck runs in less time than its first form, which measured 1010 and 1100 after a supply
+ramp: 55.6 against 59.6 s at tt, 59.3 against 62.8 s at ss_cold and 52.5 against 60.5 s at
+ff_hot, the two forms run side by side by hand with the same header on a loaded machine.
+
+Two choices keep the deck short and its figures steady. The StrongARM is left out: clocked on vout and vref
 it makes the run 1.7 times as long, and its kickback adds about 0.25 fC per on-event (1100 and
 one in eight at tt, the same patterns with and without it by hand). And the deck runs with
 reltol 1e-5: at the sign-off's 1e-4 one period of 1100 read anything from 4.6 to 6.4 fC in
