@@ -319,6 +319,15 @@ def test_pattern_mode_adds_each_on_event_charge_once(vvp, tmp_path):
     assert shifted - base == pytest.approx(np.full(8, -0.5e-15), abs=0.02e-15)
 
 
+@pytest.mark.parametrize("name", ["tq_latch_set_s", "cdac_f", "qloop_c"])
+def test_pattern_mode_refuses_a_missing_loop_dac_parameter(vvp, tmp_path, name):
+    values = model.typical_params()
+    del values[name]
+    model.write_params(values, tmp_path / "p.txt", "test")
+    with pytest.raises(RuntimeError):
+        model.run_pattern(vvp, tmp_path / "p.txt", tmp_path)
+
+
 def test_pattern_mode_ignores_the_comparator_and_noise(vvp, tmp_path):
     base, _ = pattern_charges(vvp, tmp_path)
     other, _ = pattern_charges(vvp, tmp_path, vos_v=0.05, qnoise_c=20e-15,
