@@ -211,7 +211,11 @@ charge was a steady current, which the endpoint line removed.
 
 The deck runs in less time than its first form, which measured 1010 and 1100 after a supply
 ramp: 55.6 against 59.6 s at tt, 59.3 against 62.8 s at ss_cold and 52.5 against 60.5 s at
-ff_hot, the two forms run side by side by hand with the same header on a loaded machine.
+ff_hot, the two forms run side by side by hand with the same header on a loaded machine. In
+the model bench of the figures above, all eight decks took 75.8, 71.0 and 97.2 s at tt,
+ss_cold and ff_hot (loopdac.sp 32.9, 32.8 and 48.9 s), against 98.2, 83.8 and 104.1 s with
+the first form in model runs earlier the same day. Those runs met other loads, so only the
+side-by-side figures compare like with like.
 
 Two choices keep the deck short and its figures steady. The StrongARM is left out: clocked on vout and vref
 it makes the run 1.7 times as long, and its kickback adds about 0.25 fC per on-event (1100 and
