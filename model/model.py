@@ -1,8 +1,10 @@
 """Runs the real-number model: its block parameters at this corner, the model in Icarus, and
 the figures of the model and conv benches.
 
-  python3 model/model.py bench    block parameters, the loop-DAC patterns on the model, then the
-                                  transfer curve and INL over 1 to 95 % of full scale
+  python3 model/model.py bench    block parameters, then the transfer curve and INL over 1 to
+                                  95 % of full scale; fails unless the loop converts
+  python3 model/model.py patterns block parameters, then the loop-DAC deck's patterns on the
+                                  model against the deck's own figures
   python3 model/model.py conv     the transistor channel (benches/conv.sp), the block
                                   parameters and the model at the same input and start
   python3 model/model.py nominal FILE   a typical parameter set (for the logic bench and tests)
@@ -393,8 +395,14 @@ def bench():
     folder = run_folder()
     vvp = compile_bench(folder)
     params_path = block_params(folder, corner, vvp)
-    pattern_bench(vvp, params_path, folder)
     inl_bench(vvp, params_path, folder)
+
+
+def patterns():
+    corner = env("SIGNOFF_CORNER")
+    folder = run_folder()
+    vvp = compile_bench(folder)
+    pattern_bench(vvp, block_params(folder, corner, vvp), folder)
 
 
 def conv_deck(iin):
@@ -444,9 +452,9 @@ def conv():
 
 
 if __name__ == "__main__":
-    commands = {"bench": bench, "conv": conv, "nominal": nominal}
+    commands = {"bench": bench, "patterns": patterns, "conv": conv, "nominal": nominal}
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
-        fail("usage: model.py bench|conv|nominal FILE")
+        fail("usage: model.py bench|patterns|conv|nominal FILE")
     try:
         commands[sys.argv[1]]()
     except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError,
