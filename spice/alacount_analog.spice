@@ -28,6 +28,19 @@ xbias avdd avss vgn vcn ibp_ota ibn_ota ibp_test bias
 * test branch (1.25 uA into sum when tm = 1, else into dump) and the pin's release switch
 xtb avdd avss itest ibp_test sum vref iin vref tm rst testbranch
 
+* DAC feed-forward into vout
+* A PMOS copy of half the DAC's step goes into vout while q = 1 and into vref while q = 0, so
+* the OTA delivers only half of each step. At mid-scale sum then ends an on-period at vref,
+* and the DAC's common node (0.27 pF) takes no charge from sum to the dump at switch-off.
+* 6.25 uA is half of 10 uA x (1 + 0.24), 0.24 being CC and vout's other loads over Cint; all
+* are MIM, so the ratio holds at every corner. Into vref, it also halves the DAC's step there.
+xmff1 ffn ibp_ota avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 m=1
+xmff2 ffn ibp_ota avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 m=1
+xmff3 ffn ibp_ota avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 m=1
+* steering, as the test branch's
+xmffo vout qb ffn avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+xmffr vref q ffn avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+
 * Cint, 5 pF: cap_mim_m3_1 50 x 50 um (about 2 fF/um2). The top plate (first terminal,
 * metal 4) is on sum, the sensitive node; the bottom plate (metal 3), with its larger
 * parasitic to the substrate, is on vout, which the OTA drives.
@@ -72,6 +85,7 @@ cw_tm    tm       avss 12f   $ tm: pin to the test branch; 100 um + 1 via
 cw_iin   iin      avss 12f   $ iin: pin to the release switch; 100 um + 1 via
 cw_itest itest    avss 8f    $ itest: DAC array to the test branch; 60 um + 1 via
 cw_ibpo  ibp_ota  avss 10f   $ bias to OTA; 80 um + 1 via
+cw_ffn   ffn      avss 4f    $ feed-forward sources to their switches beside the OTA; 20 um + 1 via
 cw_ibno  ibn_ota  avss 10f   $ bias to OTA; 80 um + 1 via
 cw_ibpt  ibp_test avss 8f    $ bias to test branch; 60 um + 1 via
 cw_vgn   vgn      avss 10f   $ DAC to bias; 80 um + 1 via
