@@ -34,12 +34,12 @@ Rvr vrs vref 100
 Cvr vref 0 40f
 
 * q and qb: the extracted dac's driver inputs (6.4 and 5.6 fF at tt, within 0.3 fF at the
-* other corners) plus the top's wires. With the dac cell itself in their place every delay
+* other corners), a feed-forward switch's gate (2.3 fF) and the top's wires. With the dac cell itself in their place every delay
 * moved by 3 ps or less. Inside the dac the steering gates cross 50 % 89 / 137 / 58 ps after
 * q at tt / ss_cold / ff_hot, within 10 ps of each other on the two edges, so q at 50 % times
 * both DAC edges.
-Cq q 0 20f
-Cqb qb 0 18f
+Cq q 0 27f
+Cqb qb 0 24f
 
 * integrator in normal mode; bias currents ideal at their design values
 Ibp ibp 0 5u

@@ -76,8 +76,8 @@ cw_sum   sum      avss 20f   $ sum: OTA, Cint, DAC, test branch, T-switch; 150 u
 cw_vout  vout     avss 22f   $ vout: OTA, Cint, comparator, T-switch; 160 um + 3 vias
 cw_vref  vref     avss 40f   $ vref: pin, OTA, comparator, test branch, dump wires; 330 um + 4 vias
 cw_clk   clk      avss 22f   $ clk: pin to the comparator; 200 um + 1 via
-cw_q     q        avss 14f   $ q: latch to DAC drivers and to the logic's pin; 120 um + 1 via
-cw_qb    qb       avss 12f   $ qb: latch to DAC drivers; 100 um + 1 via
+cw_q     q        avss 18f   $ q: latch to DAC drivers, feed-forward switch and the logic's pin; 160 um + 1 via
+cw_qb    qb       avss 16f   $ qb: latch to DAC drivers and feed-forward switch; 140 um + 1 via
 cw_clr   clr      avss 6f    $ clr: gate to latch; 40 um + 1 via
 cw_rst   rst      avss 18f   $ rst: pin to T-switch, test branch, clear gate; 160 um + 1 via
 cw_rstb  rstb     avss 8f    $ rstb: to the T-switch; 60 um + 1 via

@@ -300,3 +300,100 @@ the loop bench's figures added by hand, through the model's own Icarus bench. Ad
 DAC's own per-pulse charge once more to attempt 3's current put all twelve points within
 10%, but that counts one charge twice and was not taken. The agreement row (counts within 2)
 holds in every attempt.
+
+## The DAC's charge per on-event
+
+The residue-corrected counts of the transistor channel lost 6 to 9 fC at each DAC on-event at
+tt, against a budget of 4 fC, and the loop-DAC deck of the model read 9.5 fC at 1010 and
+5.4 fC at 1100 (tt). benches/onevent.sp measures it directly: the core converts a fixed
+input while its DAC follows fixed patterns through a real SR latch, and the deck prints the
+charge left on Cint per on-event beyond the DAC's own DC current, with the DAC's common node
+(iout) and sum against vref just before each edge. It runs through its own configuration,
+benches/onevent.toml (the channel's cells, corners and extracted layouts), with the input
+given: `signoff sim benches/onevent.toml onevent --corner tt,ss_cold,ff_hot --at iin=5u -j 3`.
+At 5 uA the patterns are 1010 and 1100, at 2.5 and 7.5 uA one run of ones every 4 clocks and
+then every 8 (1000 and 11000000, 1110 and 11111100).
+
+Where the charge goes, found on the circuit before the change (2026-12-21):
+
+- Most of loopdac's 1010 figure is the deck's own start. It judges 1010 from 1.5 to 2.5 us
+  after the end of a 1 us supply ramp, while the DAC's bias (vgn, vcn and the iref pin) is
+  still settling. In a copy of the deck with 0 V sources on the DAC's sum and dump ports,
+  the DAC's total current was 0.8 uA short 0.9 us after the ramp and 36 nA short on average
+  from 1.5 to 2.5 us after it, and the charge left on Cint per 1010 period fell from 21 to
+  7.9 fC over the five periods that loopdac judges. onevent starts from the operating point at full supply instead, with
+  reset held until the patterns begin.
+- Device bypass drifts at the femtocoulomb level. With bypass, the 1010 figure at tt read
+  4.1, 4.3, 5.8 and 6.6 fC at step limits of 2, 0.2, 0.1 and 0.05 ns, and the DAC's total
+  current fell by 14 nA once the pattern started at the 0.1 ns limit. Without bypass it read
+  4.13, 4.12 and 4.13 fC at 2, 0.5 and 0.1 ns, and the total current did not move. onevent
+  runs without bypass at a 2 ns limit (about 2 minutes a corner).
+- What is left is the DAC's common node. While the DAC is on, the steering switch is in
+  triode and iout follows sum; while it is off, iout follows the dump (vref). At switch-off
+  sum sits below vref by the OTA's input error, the Cint current over gm, and the node's
+  charge for that difference leaves with the dump. The charge per on-event over iout's step
+  is 0.28 pF at tt in both patterns and 0.24 pF at ff_hot. The extracted wiring on iout is
+  about 140 fF; the drains and switches on it make up the rest.
+- At ss_cold the steering switches carry 10 uA near saturation, 0.1 V below sum, so iout
+  moves only 2 mV. The 1.5 fC left there comes with the steering edges.
+- vref moves by 0.74 mV (tt) when the DAC leaves the dump, but sum and the pin move with it.
+  In the copy with ammeters, the input's charge less the DAC's matched the change on Cint
+  within 0.3 fC a period, so nothing is lost on vref's side.
+
+| onevent, before the change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 5 uA: charge per on-event at 1010 / 1100 | 4.11 / 5.35 fC | 1.99 / 1.94 fC | 3.94 / 5.39 fC |
+| 5 uA: iout's step / sum against vref before switch-off, 1010 | 14.7 / -16.2 mV | 1.9 / -16.8 mV | 16.6 / -17.5 mV |
+| 5 uA: the same, 1100 | 19.2 / -21.1 mV | 2.1 / -18.5 mV | 22.1 / -23.2 mV |
+| 2.5 uA: charge per on-event, 1000 / 11000000 | 6.55 / 8.48 fC | | |
+| 7.5 uA: charge per on-event, 1110 / 11111100 | 2.97 / 3.37 fC | | |
+
+The charge follows the Cint current the OTA must deliver at switch-off, (1 + 0.24) x (10 uA
+- Iin), where 0.24 is CC and vout's other loads over Cint. So it grows toward small inputs,
+which the 5 uA figures do not show.
+
+Attempt 1, the one kept: half the DAC's step fed forward into vout (spice/alacount_analog.spice).
+A PMOS copy of 6.25 uA (two 16/2 and one 8/2 lvt units on the OTA's ibp, the same units as
+its folding sources) is steered by q into vout and by qb's complement into vref. The OTA
+then delivers (1 + 0.24) x (10 uA x q - Iin) less 6.25 uA x q, which is zero at the end of
+an on-period at mid-scale, so sum ends each on-period at vref and iout's step is gone there.
+Into vref while q = 0, the copy also halves the DAC's step on vref's 100 ohm. Figures from
+`signoff sim benches/onevent.toml onevent --corner tt,ss_cold,ff_hot --at iin=I -j 3`
+(2026-12-21), extracted OTA, DAC and test branch, the top as schematic:
+
+| charge per on-event, attempt 1 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2.5 uA, 1000 / 11000000 | 2.21 / 3.00 fC | 1.93 / 1.85 fC | 1.57 / 2.43 fC |
+| 5 uA, 1010 / 1100 | -0.20 / 0.21 fC | 1.67 / 1.54 fC | -1.09 / -0.64 fC |
+| 7.5 uA, 1110 / 11111100 | -2.38 / -2.75 fC | 1.21 / 0.79 fC | -3.55 / -3.96 fC |
+| 5 uA: iout's step, 1010 / 1100 | -3.3 / -1.0 mV | -0.2 / -0.1 mV | -4.5 / -1.8 mV |
+
+Every figure is within 4 fC. What is left still follows the input, now as (5 uA - Iin), so
+it changes sign at mid-scale and is largest at the ends of the range, where on-events are
+few: 7.5 uA at ff_hot sits at the budget, and by the same slope 9 uA there would read about
+-5 fC. The ss_cold figures are the steering edges' 1.5 fC, which the feed-forward leaves.
+The comparator is not in this deck: its fall delay exceeds its rise delay by 0.013 to
+0.05 ns at tt (cmp.sp in the conv runs below), so a pulse decided at equal overdrives
+removes 0.1 to 0.5 fC more.
+
+What else moved, each through `signoff sim signoff/alacount.toml BENCH` (2026-12-21):
+
+| row | before | attempt 1 |
+|---|---|---|
+| stab, normal / test / reset, tt | 101.8 / 68.9 / 68.6 deg | 101.86 / 68.92 / 68.65 deg |
+| stab, ss_cold | 92.7 / 71.9 / 71.7 deg | 92.71 / 71.91 / 71.65 deg |
+| stab, ff_hot | 93.5 / 66.7 / 66.4 deg | 93.51 / 66.67 / 66.38 deg |
+| tbstab, tt / ss_cold / ff_hot (its deck has no top) | 71.0 / 71.4 / 69.9 deg | 70.99 / 71.42 / 69.85 deg |
+| conv count, 5 / 9 uA, tt | 129 / 230 | 128 / 230 |
+| conv count, 5 / 9 uA, ss_cold | 129 / 231 | 128 / 231 |
+| analog supply power at 5 / 9 uA, tt | 152.5 / 152.0 uW | 164.9 / 163.6 uW |
+| test, ss_cold: count / pass | 32 / 1 | 32 / 1 |
+| leak, ff_hot: input error | -0.0039 nA | -0.011 nA |
+| model agreement, conv at tt and ss_cold, 5 and 9 uA | within 1 count | within 1 count |
+| on-events, model against transistors, 5 uA, tt / ss_cold | -12.9 / +35.1% | -39.6 / -3.7% |
+
+At 5 uA the transistors now sit in 1010 for most of the window (106 on-events at tt against
+62 before), which the model, whose per-pulse figures come from loopdac's start, does not
+follow; the on-events row stays on the pending list. The feed-forward switches add 2.3 fF
+of gate to q and to qb, and their wires are in the top's estimates (q 18 fF, qb 16 fF);
+benches/comparator.inc carries the same loads, 27 and 24 fF.
