@@ -354,7 +354,7 @@ which the 5 uA figures do not show.
 
 Attempt 1, the one kept: half the DAC's step fed forward into vout (spice/alacount_analog.spice).
 A PMOS copy of 6.25 uA (two 16/2 and one 8/2 lvt units on the OTA's ibp, the same units as
-its folding sources) is steered by q into vout and by qb's complement into vref. The OTA
+its folding sources) is steered into vout while q = 1 and into vref while q = 0. The OTA
 then delivers (1 + 0.24) x (10 uA x q - Iin) less 6.25 uA x q, which is zero at the end of
 an on-period at mid-scale, so sum ends each on-period at vref and iout's step is gone there.
 Into vref while q = 0, the copy also halves the DAC's step on vref's 100 ohm. Figures from

@@ -11,7 +11,7 @@ copy of iref through the DAC's master; nothing here is self-biased; nothing swit
 |---|---|---|
 | avdd, avss | supply | |
 | vgn, vcn | in | from the dac cell (gates only: no DC current) |
-| ibp_ota | inout | sinks 5 uA (4 units) from the OTA's PMOS diode; needs >= about 0.55 V at ss_cold |
+| ibp_ota | inout | sinks 5 uA (4 units) from the OTA's PMOS diode; needs >= about 0.55 V at ss_cold. The top's DAC feed-forward mirrors 6.25 uA from the same diode. |
 | ibn_ota | inout | sources 5 uA into the OTA's NMOS diode (pfet_01v8_lvt 4/4 turnaround) |
 | ibp_test | inout | sinks 1.25 uA (1 unit) from the test branch's lvt PMOS diode |
 

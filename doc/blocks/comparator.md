@@ -226,6 +226,14 @@ taken from vref, not from the trip point, as the model uses it.
 | 30 mV | 0.547 | 0.585 | 0.861 | 0.901 | 0.420 | 0.452 |
 | 100 mV | 0.532 | 0.546 | 0.846 | 0.850 | 0.404 | 0.412 |
 
+The table comes from the earlier loads of 20 and 18 fF. The top's DAC feed-forward switches
+(2.3 fF of gate each) and their wires raised them to 27 and 24 fF in benches/comparator.inc.
+cmp.sp in the conv runs with these loads (`signoff sim signoff/alacount.toml conv --corner
+tt,ss_cold --at iin=5u,9u -j 3`, 2026-12-21) reads every delay about 10 ps longer at tt and
+12 to 17 ps longer at ss_cold (0.643 / 0.693 ns at 1 mV and 0.543 / 0.556 ns at 100 mV at
+tt), with the rise against fall difference within 6 ps of the table; ff_hot was not run
+again.
+
 With the top's lighter loads (20 and 18 fF in place of 40 and 30 fF) the skewed buffers
 leave q's fall 0.04 to 0.06 ns behind its rise from 1 to 10 mV at every corner. A DAC pulse
 whose edges both come at such overdrives is that much longer, about 0.5 fC at 10 uA. Inside

@@ -89,6 +89,15 @@ bench of signoff/alacount.toml now carries these rows):
   run of 2026-12-21): full-scale sigma 0.110%, test ratio error -2.10 to +1.77% at mean
   +- 3 sigma.
 
+In the running loop the charge of an on-event also depends on the common node iout (about
+0.27 pF with its wiring, extracted). While the DAC is on, the steering switch is in triode and
+iout follows sum; at switch-off its charge for the difference between sum and the dump leaves
+with the dump. benches/onevent.sp measures this on the extracted core (`signoff sim
+benches/onevent.toml onevent --corner C --at iin=5u`, 2026-12-21): 4.11 / 5.35 fC per
+on-event at 1010 / 1100 at tt, 1.99 / 1.94 at ss_cold (switches near saturation, iout moves
+2 mV) and 3.94 / 5.39 at ff_hot, before the top fed half of each step forward into vout.
+With it, -0.20 / 0.21, 1.67 / 1.54 and -1.09 / -0.64 fC. The design notes have the runs.
+
 Not run on the schematic: corners other than the three above;
 the per-pulse error with the real latch and OTA (bench uses inverters and ideal sum/dump
 sources); noise.

@@ -18,7 +18,7 @@ device, and `xschem/ota.sym`. The netlist is built by `make build/netlist/ota.sp
 | inp | in | vref 0.9 V (from the bench through 100 ohm). Gate only. |
 | inn | in | sum, held at vref by the loop. Gate only. |
 | out | out | vout, 0.55 to 1.2 V in use. It drives Cint's bottom plate and the comparator. |
-| ibp | bias | The bias block sinks 5 uA from the OTA's lvt PMOS diode. The pin sits at 0.86 / 1.24 / 1.60 V (ss / tt / ff). |
+| ibp | bias | The bias block sinks 5 uA from the OTA's lvt PMOS diode. The pin sits at 0.86 / 1.24 / 1.60 V (ss / tt / ff). In the top it also biases the DAC feed-forward (two 16/2 and one 8/2 units, 6.25 uA). |
 | ibn | bias | The bias block sources 5 uA into the OTA's NMOS diode. The pin sits at 0.74 / 0.69 / 0.65 V (ss / tt / ff). |
 
 ## Branch currents (review item R5)
@@ -198,6 +198,12 @@ The picture `doc/plots/layout_ota.png` is made from the GDS by
   about 2.7 MHz inside the first-order modulator, not as a count error. The channel
   bench judges it: the charge still in transit at the window edges is at most
   about 0.45 pC, about 0.45 count.
+  The top feeds half of each DAC step forward into vout (6.25 uA while q = 1), so the OTA's
+  current steps at the DAC's edges are halved at mid-scale and sum ends an on-period at vref
+  there. The channel's stab bench reads the same margins with it (101.86 / 68.92 / 68.65 deg
+  at tt, 92.71 / 71.91 / 71.65 at ss_cold, 93.51 / 66.67 / 66.38 at ff_hot, normal / test /
+  reset; `signoff sim signoff/alacount.toml stab --corner tt,ss_cold,ff_hot -j 3`,
+  2026-12-21, extracted OTA, DAC and test branch).
 - **Output current.** The largest Cint current the channel meets is 12 uA (1.2 IFS over
   range with the DAC on dump). The extracted OTA holds its 40 dB swing edges inside 0.55 to
   1.2 V at 12 uA each way at every corner and at ff, 85 C, 1.62 V, with 33 mV to spare
