@@ -391,9 +391,12 @@ What else moved, each through `signoff sim signoff/alacount.toml BENCH` (2026-12
 | leak, ff_hot: input error | -0.0039 nA | -0.011 nA |
 | model agreement, conv at tt and ss_cold, 5 and 9 uA | within 1 count | within 1 count |
 | on-events, model against transistors, 5 uA, tt / ss_cold | -12.9 / +35.1% | -39.6 / -3.7% |
+| INL, model, tt (it carries loopdac's 1100 figure, not the input dependence above) | 0.018% FS | 0.0173% FS |
 
 At 5 uA the transistors now sit in 1010 for most of the window (106 on-events at tt against
 62 before), which the model, whose per-pulse figures come from loopdac's start, does not
-follow; the on-events row stays on the pending list. The feed-forward switches add 2.3 fF
+follow; the on-events row stays on the pending list. Not run again: dark, match,
+cmp_offset, the model at ss_cold and ff_hot, conv at 0.5 and 2.5 uA and at ff_hot, and the
+crossings. The feed-forward switches add 2.3 fF
 of gate to q and to qb, and their wires are in the top's estimates (q 18 fF, qb 16 fF);
 benches/comparator.inc carries the same loads, 27 and 24 fF.
