@@ -318,6 +318,16 @@ section says it is about a layout.
   later periods (111000 after one in eight, tt), which the model's network does not follow.
   Fix: the input changes only at a lead-in of the pattern's own last bits.
 
+- With the model bench's new guard (it exits non-zero unless its counts rise with the input
+  and both end points lie within 2% FS of ideal), the planted dump fault no longer failed the
+  inl row: its counts stop rising (8,600 counts at 0.48 uA where 791 are ideal, 45.5% FS of
+  INL at tt), so the bench exited 1 and gave no figure, and a stopped bench is no catch.
+  Fix: the model's loop-DAC patterns have a command bench of their own (patterns, the
+  parameter decks and the model's pattern mode, about 90 s a corner), judged by the project
+  row model_patterns (within 1 fC), and the fault is aimed at that row. On a patched copy at
+  tt the model misses the deck's patterns by 8053 fC (`signoff sim signoff/alacount.toml
+  patterns --corner tt`, 2026-12-21); unpatched, 0.26 fC.
+
 ## The model's on-events
 
 The project's row holds the model's DAC on-events in the conv window within 10% of the
