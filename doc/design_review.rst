@@ -56,7 +56,8 @@ low costs time or clarity.
      - The fault sits inside the dac cell, schematic and layout; the model's parameter
        benches take the DAC through its own dump port and the model adds the per-pulse
        charge at each on-event
-     - fault dac_dump_to_avss (fails inl through the model bench); tests/test_model.py
+     - fault dac_dump_to_avss (fails model_patterns through the patterns bench: the model
+       misses the faulty deck's charge per on-event by picocoulombs); tests/test_model.py
        (a per-pulse error of known size costs its charge at each on-event: about 164 counts
        at mid-scale, under 20 near full scale)
    * - R7
@@ -166,5 +167,6 @@ low costs time or clarity.
      - conv prints both sides' DAC on-events; a project row holds them within 10%; the
        model's loop is a network fitted to a step bench at each corner, and a loop-DAC bench
        carries the charge the running loop leaves on Cint
-     - conv at every corner and input (project row on_events): unmet at 2 of 12 points
-       after three recorded attempts (design notes), in signoff/pending
+     - conv at every corner and input: the on-event row missed at 2 of 12 points after
+       three recorded attempts and at 3 of 12 after a fourth (design notes); it judged which
+       limit cycle a window fell into, and was replaced by the residue-corrected row of Q1

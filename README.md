@@ -29,6 +29,7 @@ by the stock OpenROAD flow (sky130hd).
    testbranch: 1.25 uA PMOS mirror -> sum (tm = 1) or dump (tm = 0)              clr = rst|hold)
    dac: 8-unit master on iref; 7 units + trimmed fine cell (code 8 = 8 units)      |  q, qb
         steered q = 1 -> sum, q = 0 -> dump (= vref)  <----------------------------+
+   feed-forward: 6.25 uA PMOS copy on the OTA's bias, q = 1 -> vout, q = 0 -> vref
    bias: unit copies for the OTA (5 uA each way) and the test branch
  logic (rtl/alacount_logic.sv): rst_n, tm_req, q -> rst, tm, count[8:0], valid, pass, ovr
 ```
@@ -40,7 +41,7 @@ by the stock OpenROAD flow (sky130hd).
 | dac | xschem/dac.sch, layout/dac.tcl | 1.25 uA units: nfet_01v8 4/16 over res_high_po_0p35 160 um under an 8/2 cascode; master 8, output 7, fine cell 2 (64 fingers of 1/32 unit, offset-binary trim), test 1, in one common-centroid array with dummies; lvt steering pair |
 | bias | xschem/bias.sch | unit copies on vgn/vcn: sinks 5 uA (OTA) and 1.25 uA (test branch), sources 5 uA (OTA) through an lvt turnaround; 16 uA |
 | testbranch | xschem/testbranch.sch, layout/testbranch.tcl | pfet_01v8 13/13 cascoded mirror (cross-quad) with an lvt follower level shift compensated by a 3.4 pF MIM, lvt steering pair, release switch; 5 uA |
-| top | spice/alacount_analog.spice | the blocks, Cint, the reset T-switch, clr = rst or hold, estimated loads of the wires between blocks |
+| top | spice/alacount_analog.spice | the blocks, Cint, the reset T-switch, clr = rst or hold, the DAC's feed-forward (a 6.25 uA lvt PMOS copy steered into vout while q = 1, into vref while q = 0), estimated loads of the wires between blocks |
 | logic | rtl/alacount_logic.sv, flow/ | reset sequence, 16 settling clocks, 256-clock windows, count, valid, pass (30 to 34 in test mode), ovr; 259 cells of sky130_fd_sc_hd |
 | model | model/alacount_model.sv, model/decks/, model/*.py | the loop, comparator and DAC one clock an event; parameters from the decks at each corner |
 
