@@ -450,12 +450,28 @@ What else moved, each through `signoff sim signoff/alacount.toml BENCH` (2026-12
 | leak, ff_hot: input error | -0.0039 nA | -0.011 nA |
 | model agreement, conv at tt and ss_cold, 5 and 9 uA | within 1 count | within 1 count |
 | on-events, model against transistors, 5 uA, tt / ss_cold | -12.9 / +35.1% | -39.6 / -3.7% |
-| INL, model, tt (it carries loopdac's 1100 figure, not the input dependence above) | 0.018% FS | 0.0173% FS |
+| INL, model, tt (the model of that time, with loopdac's 1100 figure as a steady current) | 0.018% FS | 0.0173% FS |
 
 At 5 uA the transistors now sit in 1010 for most of the window (106 on-events at tt against
-62 before), which the model, whose per-pulse figures come from loopdac's start, does not
-follow; the on-events row stays on the pending list. Not run again: dark, match,
-cmp_offset, the model at ss_cold and ff_hot, conv at 0.5 and 2.5 uA and at ff_hot, and the
-crossings. The feed-forward switches add 2.3 fF
-of gate to q and to qb, and their wires are in the top's estimates (q 18 fF, qb 16 fF);
-benches/comparator.inc carries the same loads, 27 and 24 fF.
+62 before). The feed-forward switches add 2.3 fF of gate to q and to qb, and their wires are
+in the top's estimates (q 18 fF, qb 16 fF); benches/comparator.inc carries the same loads,
+27 and 24 fF. Every row of the channel was run again in the clean-clone CI run.
+
+`make linearity` on attempt 1 (doc/runs/linearity.txt, 2026-12-21, extracted OTA, DAC and
+test branch), against the circuit before it:
+
+| make linearity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge per on-event, fitted, before / attempt 1 | 6.51 / 0.70 fC | 3.73 / 3.29 fC | 6.96 / 0.17 fC |
+| INL of the corrected counts, before / attempt 1 | 0.154 / 0.074% FS | 0.121 / 0.138% FS | 0.149 / 0.055% FS |
+
+The charge per on-event is within 4 fC at every corner, and the INL meets the 0.1% stretch at
+tt and ff_hot. At ss_cold it misses it. There the charge does not come from sum's dip, which
+the feed-forward took away, but from the steering edges (about 1.5 fC in onevent, 3.3 fC in
+the fit, which also holds the comparator's delays), and with the feed-forward the loop sits
+in 1010 for longer near mid-scale (110 on-events at 5.2 uA against 89 before), so the same
+charge bends the curve more. The fitted charge also leaves an input dependence at tt and
+ff_hot (0.067 counts rms around the fit), the (5 uA - Iin) slope of the onevent figures.
+One attempt of three has been made; the stretch at ss_cold stands in signoff/pending with
+its figure. The next attempt would take the steering edges' charge at ss_cold, which sits
+in the drawn DAC's drivers.
