@@ -3,9 +3,10 @@ Alacount design review
 
 The plan was reviewed before any circuit (R1 to R9), again for two cases found later (C1,
 C2), after the first cut converted at every corner (K1 to K6), and once more when the plan
-was revised for drawing and the model (P1 to P5). Each line gives the failing case, how
-serious it is for the product, what the design does about it, and the test or run that
-covers it. Figures are in the datasheet, each with the run that made it. Severity: high
+was revised for drawing and the model (P1 to P5). The built channel was reviewed again once
+every row was met (Q1 to Q9), and so was the plan of the later modes (M1 to M5). Each line
+gives the failing case, how serious it is for the product, what the design does about it,
+and the test or run that covers it. Figures are in the datasheet, each with the run that made it. Severity: high
 breaks a locked row or the product's function, medium breaks a figure or hides a fault,
 low costs time or clarity.
 
@@ -170,3 +171,113 @@ low costs time or clarity.
      - conv at every corner and input: the on-event row missed at 2 of 12 points after
        three recorded attempts and at 3 of 12 after a fourth (design notes); it judged which
        limit cycle a window fell into, and was replaced by the residue-corrected row of Q1
+   * - Q1
+     - The model's INL leaves out the running loop's charge per DAC on-event: it carried that
+       charge as a steady current, which the endpoint line removes, and read 0.018, 0.093 and
+       0.009% FS where the transistors' residue-corrected counts read about 0.15% FS with 6 to
+       9 fC lost at each on-event
+     - medium
+     - The model adds the running loop's charge at each on-event and turn-off, fitted to the
+       loop-DAC deck's patterns (settled bias, four patterns in both orders); conv prints the
+       residue-corrected error of both sides. The DAC's common node took the charge to the
+       dump while sum sat below vref by the OTA's input error: half of each DAC step is now
+       fed forward into vout, so sum ends an on-period at vref
+     - ``make linearity`` (doc/runs/linearity.txt: INL 0.074, 0.138 and 0.055% FS at tt, ss_cold and ff_hot, 0.70, 3.29 and 0.17 fC per on-event, against 0.154, 0.121 and 0.149% and 6.5, 3.7 and 7.0 fC before); conv at every corner and input
+       (project row corrected_agreement, within 0.25 count: -0.234 worst, ss_cold 5 uA); patterns at every
+       corner (project row model_patterns, within 1 fC: 0.87 fC worst, ff_hot); model (inl: 0.050, 0.084 and 0.052% FS; 0.054% FS from the transistors' at ss_cold, in signoff/pending). The
+       transistors' INL misses the 0.1% stretch at ss_cold after one attempt, in
+       signoff/pending
+   * - Q2
+     - The reset T-switch's standard-Vt halves barely conduct near vref: a reset of 9
+       clocks with Cint charged leaves vout - sum at 316 mV at ss_cold and 113 mV at tt, so
+       every restart can leave up to 1.6 pC on Cint
+     - high
+     - Not built yet: switch halves that conduct at mid-rail at ss_cold, keeping the shunt
+       that holds the off-state Vds near 0
+     - None yet; the planned project row (vout - sum within 5 mV at rst's fall, Cint
+       charged to the rail, every corner) stands in signoff/pending as not built
+   * - Q3
+     - Below about 37 nA summed windows read a third to a half low, because every empty
+       window restarts the sequence and throws its charge away
+     - medium
+     - Not built yet: a restart only after 64 empty windows in a row
+     - None yet; the planned model row (mean of 64 windows at 10 and 30 nA within 0.05 of
+       ideal) stands in signoff/pending as not built
+   * - Q4
+     - A stuck model reads INL 0.000% FS, so a fault that latches the loop passes the inl row
+     - medium
+     - The model bench fails unless its counts rise with the input and both end points lie
+       within 2% FS of ideal, and prints its gain and offset
+     - tests/test_model.py (a stuck loop through the real Icarus model must fail); model at
+       every corner (gain_err_pct, offset_counts printed)
+   * - Q5
+     - Matching is judged at tt only, while the test mirror's margin is least at ss_cold
+     - medium
+     - Not built yet: project rows for the test ratio and the DAC's sigma at ss_cold, 40
+       draws, extracted
+     - None yet; listed in signoff/pending as not built (a one-off run at ss_cold gave 3 sigma
+       -2.30 to +2.05% and a DAC sigma of 0.118%, within their limits)
+   * - Q6
+     - The datasheet cannot be integrated from: no reference-pin requirements, minimum rst_n
+       low time, tie for hold, input-pin limits or timing diagram, and figures that
+       contradict each other
+     - medium
+     - Not built yet: a pin and requirements table, a timing diagram, input limits measured
+       after the first window, the contradictions mended, the run's values committed
+     - None yet; listed in signoff/pending as not built
+   * - Q7
+     - CI passed its 30-minute aim: 1818 s on a clean clone, about 190 CPU-minutes, with no
+       room for the later modes' runs
+     - medium
+     - ota_drive from transient ramps (about 565 s of one core to 20 s); the loop-DAC deck
+       from a settled operating point without the StrongARM. The dark bench keeps its two
+       windows while every empty window restarts the sequence; it shortens with the
+       64-window restart (Q3)
+     - {Q7RUN}
+   * - Q8
+     - ``make demo`` stopped with make's Error 1 on a fresh clone when any row at 5 uA
+       missed, before drawing its plot
+     - low
+     - The demo prints every row's verdict from ``signoff sim`` and draws its plot; it fails
+       only when the simulation gave no count
+     - ``make demo`` on a clean clone with an empty HOME, 2026-12-21: count 129, the on-event
+       row reported as missed, exit 0, doc/plots/demo_5u.png written
+   * - Q9
+     - ``make signoff`` ran ``signoff run -j 8`` whatever the machine, so on 2 cores every
+       conv run met its 25-minute limit
+     - high
+     - Job counts from ``nproc`` (make signoff, make crossings, make linearity)
+     - A clean-clone ``.ci/run`` under ``taskset -c 0,1`` (nproc 2), once; its time is in
+       the CI line (R9)
+   * - M1
+     - The sourcing DAC's pfet_01v8 master starves at ss_cold, so -9 uA reads 0
+     - high
+     - Not built yet: lvt PMOS or a follower level shift for the master, lvt steering pair,
+       headroom with 0.15 V spare
+     - None yet; the bipolar rows and the sourcing DAC's cell stand in signoff/pending as
+       not built
+   * - M2
+     - Clear puts the sourcing DAC into sum: a 10 us hold adds 100 pC in bipolar mode
+     - high
+     - Not built yet: the sourcing DAC goes to sum only while bip = 1, q = 0 and clr = 0
+     - None yet; the bipolar mode's fault stands in signoff/pending as not built
+   * - M3
+     - The second range pays the per-pulse charge on every count (9.5 fC for single
+       pulses, 2.2 counts at 90% of the range)
+     - medium
+     - The main range's charge per on-event is brought down first (Q1); the second range's
+       own pulse charge is to be measured and carried per pulse by the model
+     - None yet for the second range (range2 in signoff/pending as not built); the charge
+       per on-event of the main range in ``make linearity``
+   * - M4
+     - CI cannot absorb the modes' runs as first planned (a 2048-clock window takes about
+       30 minutes to simulate)
+     - medium
+     - Clock division by 4 (1024 + 64 clocks a run); savings first (Q7)
+     - CI's time and CPU-minutes (R9, Q7)
+   * - M5
+     - In bipolar mode Cint carries up to 19 uA and vout's band doubles past the OTA's swing
+     - high
+     - Not built yet: Cint doubled in bipolar mode by a second MIM switched on its vout side,
+       or a wider swing; the OTA carries 20 uA each way
+     - None yet; the bipolar rows stand in signoff/pending as not built

@@ -53,25 +53,29 @@ failures: doc/design-notes.md. Recorded runs: doc/runs/.
 
 Figures on the final design come from the clean-clone `signoff run` of CI's command
 (`.ci/run`, 2026-12-21): the OTA, DAC and test branch from their extracted layouts, the bias
-block and the comparator from their schematics (build/signoff/alacount/spec/values.csv of
-that run); the model with the block parameters of each run's own corner. Crossing figures come
-from `make crossings` (doc/runs/crossings.txt).
+block, the comparator and the top from their schematics (build/signoff/alacount/spec/values.csv
+of that run); the model with the block parameters of each run's own corner. The transistors'
+own linearity comes from `make linearity` (doc/runs/linearity.txt). `make crossings`
+(doc/runs/crossings.txt) was last run before the DAC's feed-forward was added.
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / +1 / -0.4 | +0.2 / 0 / +1 / +0.6 | +0.2 / +1 / +1 / -0.4 | extracted core; signoff run, conv; +0.2 / +0.6 at most at the crossings |
-| test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 33 / 1 | extracted core; signoff run, test |
-| input error current | within 1 nA | -0.0154 nA | -0.0168 nA | -0.0039 nA | extracted core; signoff run, leak; -0.0061 to -0.0293 nA at the crossings |
-| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | - | - | extracted core; signoff run, conv |
-| integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab; 66.5 deg at least at the crossings |
-| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab; 67.1 deg at least at the crossings |
+| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted core; signoff run, conv |
+| test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 32 / 1 | extracted core; signoff run, test |
+| input error current | within 1 nA | -0.0066 nA | -0.0125 nA | -0.011 nA | extracted core; signoff run, leak |
+| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 163.3 / 164.2 / 164.9 / 163.6 uW | 142.6 to 143.8 uW | 185.5 to 186.5 uW | extracted core; signoff run, conv (the row is judged at tt) |
+| integrator phase margin, normal / test / reset | 60 deg | 101.9 / 68.9 / 68.7 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab |
+| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma, 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV | - | - | schematic comparator, extracted integrator; signoff run, cmp_offset |
-| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.018% | 0.093% | 0.009% | model; signoff run, model |
-| model against transistors, 0.5 / 2.5 / 5 / 9 uA | within 2 counts | 0 / +1 / -1 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model and extracted core; signoff run, conv |
-| model's DAC on-events against the transistors' (project row) | within 10% | -12.9% worst (5 uA) | +35.1% worst (5 uA) | -5.1% worst | model and extracted core; signoff run, conv; unmet at two points, in signoff/pending |
+| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.050% | 0.084% | 0.052% | model; signoff run, model |
+| INL of the residue-corrected counts, 11 inputs 1% to 95% FS, 256-clock windows | 0.3% FS (stretch 0.1%) | 0.074% | **0.138%** | 0.055% | extracted core; make linearity (doc/runs/linearity.txt); stretch unmet at ss_cold, in signoff/pending |
+| charge each DAC on-event fails to take from sum, fitted | 4 fC (plan) | 0.70 fC | 3.29 fC | 0.17 fC | extracted core; make linearity |
+| model against transistors, 0.5 / 2.5 / 5 / 9 uA | within 2 counts | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model and extracted core; signoff run, conv |
+| model against transistors, residue-corrected error (project row) | within 0.25 count | +0.105 worst (9 uA) | -0.234 worst (5 uA) | +0.183 worst (9 uA) | model and extracted core; signoff run, conv |
+| model's charge per on-event on the loop-DAC patterns (project row) | within 1 fC | 0.78 fC | 0.39 fC | 0.87 fC | model and extracted core; signoff run, patterns |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL and model in Icarus; signoff run, logic |
 | OpenROAD flow: violations / setup / hold slack | 0 / >= 0 / >= 0 | 0 / 9.28 ns / 0.16 ns | | | sky130_fd_sc_hd, slow and fast corners, 5% derate; signoff run, flow |
 
@@ -79,8 +83,10 @@ At 2.5 and 5 uA the ideal count is a whole number (64, 128), and a window's coun
 only to within one count by the integrator's residue at its start, so these inputs read
 either the ideal count or one more.
 
-What is not met is listed in signoff/pending, which CI prints: today the model's on-event row
-alone.
+What is not met or not built is listed in signoff/pending, which CI prints: the transistors'
+INL within the 0.1% stretch at ss_cold, the model's INL within 0.03% FS of the transistors'
+at ss_cold, the later modes (second range, bipolar input), and the reset re-centring, summed
+windows at low currents, matching at ss_cold and the integrator's datasheet tables.
 
 ## Commands
 
@@ -105,5 +111,7 @@ Other targets (`make help`): `make layout` (GDS and centroids of the drawn block
 `make model-plots` (the model bench at each corner and the datasheet's transfer and INL plots),
 `make flow` (the logic through the OpenROAD flow, about 3 minutes, and its layout picture),
 `make block BENCH=ota_ac CORNER=ss_cold` (one block bench at one corner), and the recorded
-runs `make trim`, `make spare`, `make overrange`, `make gradient` and `make crossings`,
-whose results are committed in doc/runs/.
+runs `make linearity` (the channel's residue-corrected counts at 11 inputs and three
+corners, about 17 minutes on 8 cores), `make trim`, `make spare`, `make overrange`, `make
+gradient` and `make crossings`, whose results are committed in doc/runs/. Every parallel run
+takes its job count from `nproc`.

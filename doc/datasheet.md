@@ -57,27 +57,29 @@ in "Corners and crossings" below.
 ## Electrical characteristics
 
 Figures on the final design come from the clean-clone `signoff run` of CI's command
-(`.ci/run`, 2026-12-21, 1481 s): the OTA, DAC and test branch from their extracted layouts,
-the bias block and the comparator from their schematics (build/signoff/alacount/spec/values.csv
-of that run). The model's figures come from the same run, with the block parameters that
-each model and conv run took at its own corner. Crossing figures come from `make crossings`
-(doc/runs/crossings.txt, 2026-12-21, on the same circuits before the model was added).
+(`.ci/run`, 2026-12-21, 8 cores): the OTA, DAC and test branch from their extracted layouts,
+the bias block, the comparator and the top (with the DAC's feed-forward) from their schematics
+(build/signoff/alacount/spec/values.csv of that run). The model's figures come from the same
+run, with the block parameters that each model, patterns and conv run took at its own corner.
+Crossing figures come from `make crossings` (doc/runs/crossings.txt, 2026-12-21, on the
+circuits before the model and the feed-forward were added).
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / +1 / -0.4 | +0.2 / 0 / +1 / +0.6 | +0.2 / +1 / +1 / -0.4 | extracted core; signoff run, conv; +0.2 / +0.6 at most at the crossings |
-| test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 33 / 1 | extracted core; signoff run, test |
-| input error current | within 1 nA | -0.0154 nA | -0.0168 nA | -0.0039 nA | extracted core; signoff run, leak; -0.0061 to -0.0293 nA at the crossings |
-| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 151.8 / 152.4 / 152.5 / 152.0 uW | 132.6 to 133.5 uW | 172.4 to 173.2 uW | extracted core; signoff run, conv (the row is judged at tt) |
-| integrator phase margin, normal / test / reset | 60 deg | 101.8 / 68.9 / 68.6 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab; 66.5 deg at least at the crossings |
-| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab; 67.1 deg at least at the crossings |
+| conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted core; signoff run, conv |
+| test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 32 / 1 | extracted core; signoff run, test |
+| input error current | within 1 nA | -0.0066 nA | -0.0125 nA | -0.011 nA | extracted core; signoff run, leak |
+| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 163.3 / 164.2 / 164.9 / 163.6 uW | 142.6 to 143.8 uW | 185.5 to 186.5 uW | extracted core; signoff run, conv (the row is judged at tt) |
+| integrator phase margin, normal / test / reset | 60 deg | 101.9 / 68.9 / 68.7 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab |
+| follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma of 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV (mean -0.22 mV, sigma 11.6 mV) | - | - | schematic comparator in the extracted integrator; signoff run, cmp_offset |
-| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.018% | 0.093% | 0.009% | model with the corner's block parameters; signoff run, model |
-| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / +1 / -1 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; signoff run, conv |
-| DAC on-events of the window, model against transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 10% | 0 / -7.3 / **-12.9** / 0% | 0 / 0 / **+35.1** / +4.0% | 0 / -2.0 / -5.1 / 0% | model against the extracted core; signoff run, conv; **unmet at two points** (open items) |
+| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.050% | 0.084% | 0.052% | model with the corner's block parameters; signoff run, model |
+| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; signoff run, conv |
+| residue-corrected count error, model minus transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 0.25 count | -0.005 / -0.068 / -0.022 / +0.105 | +0.003 / -0.048 / **-0.234** / -0.018 | -0.003 / -0.014 / +0.098 / +0.183 | model against the extracted core; signoff run, conv |
+| the model's charge per on-event on the loop-DAC deck's eight patterns, worst distance (project row) | within 1 fC | 0.78 fC | 0.39 fC | 0.87 fC | model against the extracted core; signoff run, patterns |
 | logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL around the model, Icarus; signoff run, logic |
 | logic through the OpenROAD flow: violations / setup slack / hold slack | 0 / 0 ns / 0 ns | 0 / 9.28 ns / 0.16 ns (worst of slow and fast) | | | sky130_fd_sc_hd, routed; signoff run, flow |
 
@@ -102,33 +104,41 @@ the sum node, the sensor pin behind the release switch, the OTA's internal pole 
 At each rising edge it moves that state over the past period with the currents of the period
 (input, leakage, the DAC when on, the test current in test mode), decides bit = vout < vref +
 Vos, and starts the DAC for the new period after the comparator's delay at that overdrive.
-Each DAC on-event adds the DAC's per-pulse charge, each clock a seeded noise charge, and while
-it converts a steady current carries what the running loop leaves on Cint beyond the per-pulse
-charge. vout clips at the OTA's swing, and the charge Cint cannot take stays on sum and the
-pin until sum crosses vref again. The logic (rtl/alacount_logic.sv) sequences the model exactly
-as it sequences the transistors, so counts compare one to one.
+Each DAC on-event adds the running loop's charge, and each turn-off leaves the charge of the
+DAC's output node for sum's voltage at that moment (qloop_c and cdac_f, fitted to the loop-DAC
+deck's patterns), and each clock adds a seeded noise charge. vout clips at the OTA's swing,
+and the charge Cint cannot take stays on sum and the pin until sum crosses vref again. The
+logic (rtl/alacount_logic.sv) sequences the model exactly as it sequences the transistors, so
+counts compare one to one. The model's network has no path for the DAC's feed-forward into
+vout; what the feed-forward does to the charge on sum reaches the model through the loop-DAC
+deck, which runs the real core.
 
 Every parameter comes from a short transistor deck in model/decks/, run by model/params.py at
-the corner of the bench that needs it (model and conv each run the whole set). The loop network
-is fitted (model/loopfit.py) to loop.sp, the core's response to 5 and 10 uA steps into sum; the
-fit leaves 0.17 to 0.39 mV rms on swings of about 250 mV. Values from the signoff run's model
-bench (extracted OTA, DAC and test branch; schematic comparator and bias):
+the corner of the bench that needs it (model, patterns and conv each run the whole set). The
+loop network is fitted (model/loopfit.py) to loop.sp, the core's response to 5 and 10 uA
+steps into sum; the fit leaves 0.17 to 0.39 mV rms on swings of about 250 mV. The loop-DAC
+deck (loopdac.sp) runs the real core from a settled operating point through eight fixed DAC
+patterns (10000000, 10, 1100 and 111000, each twice after different patterns), and the
+model's qloop_c and cdac_f are fitted so that the model, driven through the same patterns,
+leaves the same charge per on-event. Values from the signoff run's model benches (extracted
+OTA, DAC and test branch; schematic comparator, bias and top):
 
 | parameter | deck | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DAC current at code 8 (idac_a) | dac.sp | 9.99992 uA | 9.99090 uA | 10.0008 uA |
 | DAC output conductance (gdac_s) | dac.sp | 72 nS | 11 nS | 68 nS |
-| DC leakage into sum, q = 0 (ileak_a) | leak.sp | -0.90 pA | -1.79 pA | -4.13 pA |
+| DC leakage into sum, q = 0 (ileak_a) | leak.sp | -0.91 pA | -1.80 pA | -4.14 pA |
 | per-pulse charge of the DAC alone, removed beyond a quantum (qerr_c) | dacpulse.sp | -0.99 fC | -3.00 fC | -0.11 fC |
-| charge left on Cint per on-event in the running loop, 1010 / 1100 pattern | loopdac.sp | 9.5 / 5.4 fC | 7.7 / 2.0 fC | 8.5 / 5.4 fC |
-| steady error current while converting (iloop_a, from the 1100 figure less qerr_c) | loopdac.sp | +11.0 nA | -2.6 nA | +13.1 nA |
+| running loop's charge per on-event, the deck's eight patterns | loopdac.sp | -0.39 to +3.26 fC | +1.11 to +2.36 fC | -1.39 to +2.70 fC |
+| fitted on-event charge / output-node capacitance (qloop_c, cdac_f) | loopdac.sp | -5.01 fC / 232 fF | -1.22 fC / 40 fF | -5.79 fC / 240 fF |
+| the model against the deck's patterns, worst | loopdac.sp | 0.78 fC | 0.39 fC | 0.87 fC |
 | OTA DC gain / swing at 12 uA (ota_gain, vout_min_v, vout_max_v) | ota.sp | 1813 / 0.332 to 1.460 V | 1499 / 0.278 to 1.334 V | 2033 / 0.376 to 1.592 V |
 | comparator threshold, nominal (vos_v) | cmp.sp | +0.004 mV | -0.028 mV | +0.378 mV |
-| clock to q at 1 / 100 mV, q rising | cmp.sp | 0.632 / 0.532 ns | 1.156 / 0.846 ns | 0.474 / 0.404 ns |
-| clock to q at 1 / 100 mV, q falling | cmp.sp | 0.683 / 0.546 ns | 1.211 / 0.850 ns | 0.534 / 0.412 ns |
+| clock to q at 1 / 100 mV, q rising | cmp.sp | 0.643 / 0.543 ns | 1.173 / 0.862 ns | 0.484 / 0.413 ns |
+| clock to q at 1 / 100 mV, q falling | cmp.sp | 0.693 / 0.556 ns | 1.223 / 0.862 ns | 0.542 / 0.420 ns |
 | rms noise charge per clock (qnoise_c), an estimate | noise.sp | 1.00 fC | 1.06 fC | 1.05 fC |
-| Cint / OTA gm / release switch (fitted) | loop.sp | 5.04 pF / 279 uS / 1.41 kohm | 5.66 pF / 304 uS / 11.9 kohm | 4.47 pF / 258 uS / 0.71 kohm |
-| vout and sum at the reset's release, from vref | loop.sp | +0.75 / -0.10 mV | +7.28 / -0.09 mV | +0.21 / -0.11 mV |
+| Cint / OTA gm / release switch (fitted) | loop.sp | 5.04 pF / 279 uS / 1.41 kohm | 5.66 pF / 304 uS / 11.9 kohm | 4.47 pF / 259 uS / 0.71 kohm |
+| vout and sum at the reset's release, from vref | loop.sp | +0.82 / -0.10 mV | +7.21 / -0.09 mV | +0.21 / -0.11 mV |
 
 Detail of each deck: doc/blocks/model-parameters.md and doc/blocks/comparator.md.
 
@@ -137,20 +147,51 @@ Detail of each deck: doc/blocks/model-parameters.md and doc/blocks/comparator.md
 ![INL, model](plots/model_inl.png)
 
 *Transfer curve and INL (endpoint line) over 50 inputs from 1% to 95% of full scale, 65536
-clocks each, at each corner: the model with that corner's block parameters, `make
-model-plots` (the model bench through signoff sim, 2026-12-21), plotted by meas/plot_model.py.*
+clocks each, at each corner: the model with that corner's block parameters, the model benches
+of the clean-clone signoff run (2026-12-21), plotted by meas/plot_model.py.*
 
-The model agrees with the transistors within one count at every corner and input. Its DAC
-on-events in the window agree within 10% at 10 of the 12 points, but not at 5 uA at tt (54
-against 62) and ss_cold (127 against 94). There the transistors sit in limit cycles (111000,
-1100, 0110, 1010) and move between them on a drift of a fraction of a millivolt a clock, which
-the model follows only in part. The loop-DAC bench also shows that the charge a pulse leaves
-on Cint depends on the pattern (9.5 fC per on-event at 1010, 5.4 fC at 1100, tt). The model
-carries the 1100 figure as a steady current, so its INL does not contain that dependence: at
-most 4 fC a clock between the two patterns, about 1 count in a 256-clock window if an input
-moved from one pattern to the other. The agreement rows and the conversion rows on
-transistors hold regardless. Three attempts at the on-event row are recorded in
-doc/design-notes.md.
+The model's count agrees with the transistors' within one count at every corner and input,
+and its residue-corrected error within 0.25 count (worst -0.234 at ss_cold, 5 uA). Its INL
+agrees with the transistors' own (next section) within 0.024% FS at tt and 0.004% at ff_hot,
+but not at ss_cold: 0.084% against 0.138%. There the transistors lose about 3.3 fC per
+on-event in the running channel, where the loop-DAC deck, driven by fixed patterns without
+the StrongARM, reads 1.1 to 2.4 fC, so the model carries less of the bow than the circuit
+has. The model bench exits with an error unless its counts rise with the input and both end
+points lie within 2% FS of ideal, so a stuck loop cannot read a small INL; it prints its gain
+error and offset (-0.031%, 3.8 counts of 65536 at tt).
+
+## Linearity on transistors (make linearity)
+
+The model's INL is only as good as the charge it carries per DAC on-event, so the transistor
+channel's own linearity is recorded too. `make linearity` runs the whole channel (conv's
+deck, extracted OTA, DAC and test branch) at 11 inputs from 1% to 95% of full scale, off the
+rows' inputs, at tt, ss_cold and ff_hot. Each count is corrected by the change of the charge
+held on Cint and on the sensor's 10 pF between the two rising clock edges that bound the
+window, n_corr = ones + dQ / (10 uA x 100 ns), which resolves a few hundredths of a count
+where the count resolves one. Cint is the kit's value at the corner, measured in the same run
+on a copy of the MIM. doc/runs/linearity.txt (2026-12-21) holds every point:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL of the corrected counts, endpoint line (stretch 0.1%, limit 0.3%) | 0.074% FS | **0.138% FS** | 0.055% FS |
+| charge each on-event fails to take from sum, fitted with offset and gain | 0.70 fC | 3.29 fC | 0.17 fC |
+| gain error / offset of that fit | -0.144% / +0.12 counts | +0.035% / +0.04 counts | -0.208% / +0.12 counts |
+| rms of the corrected errors around the fit | 0.067 counts | 0.026 counts | 0.067 counts |
+| Cint at the corner (kit) | 5.030 pF | 5.630 pF | 4.460 pF |
+
+![INL of the transistors' corrected counts](plots/linearity_inl.png)
+
+*INL of the residue-corrected counts against the endpoint line, transistors, with the model's
+INL at the same corners beside it: `make linearity` (2026-12-21), plotted by
+meas/linearity.py; the model's curves from the model benches of the clean-clone signoff run.*
+
+Before the DAC's feed-forward into vout the same record read 0.154, 0.121 and 0.149% FS with
+6.5, 3.7 and 7.0 fC per on-event. At tt and ff_hot what is left follows the input as
+(5 uA - Iin), positive below mid-scale and negative above, which the single fitted charge
+does not hold (hence the larger rms). At ss_cold the charge comes with the steering edges,
+not with sum's dip, and the stretch of 0.1% is missed: one attempt of three has been made
+(design notes, "The DAC's charge per on-event"). The INL limit of 0.3% holds at every corner
+on transistors as on the model.
 
 ## Noise (estimate)
 
@@ -315,13 +356,21 @@ notes).
 
 ## Open items
 
-What is not met stands in signoff/pending, which CI prints. Today that is one row of the
-project's own configuration: the model's DAC on-events within 10% of the transistors' (unmet
-at 5 uA at tt, -12.9%, and ss_cold, +35.1%, after three recorded attempts). Every row of the
-specification is built and met.
+What is not met or not built stands in signoff/pending, which CI prints:
+- the transistors' INL within the 0.1% stretch at ss_cold (0.138% FS from `make linearity`,
+  after one attempt of three);
+- the later modes (the second range and the bipolar input, with the sourcing DAC and a
+  planted fault for each), not built yet;
+- the reset T-switch's re-centring at every corner, summed windows at low currents (a restart
+  after 64 empty windows), matching at ss_cold, and the integrator's pin and timing tables,
+  not built yet.
+
+Every locked row of the main range is built and met.
 
 Not run: mismatch at corners other than tt (the DAC, test ratio and comparator offset draws
 are at tt), the block benches on the extracted layouts other than each drawn block's own rows
 and the model's parameter decks, ota_op at the crossings (past the sign-off's 30 minutes a
 corner: design notes), the model's parameter decks and the model at the crossings, the sf and
-fs corners, and the comparator's own noise.
+fs corners, and the comparator's own noise. The recorded runs `make crossings`, `make
+overrange`, `make spare`, `make trim` and `make gradient` were not run again after the DAC's
+feed-forward was added to the top, so their figures are of the circuit before it.

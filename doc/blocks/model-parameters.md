@@ -177,8 +177,16 @@ deck's (`pattern_worst_fc`), and fails when that distance is over 1 fC.
 
 ### Figures
 
-From `signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 2`
-(2026-12-21), extracted OTA, DAC and test branch. Each cell gives the deck's charge per
+With the DAC's feed-forward into vout (the top as it stands), from the patterns benches of
+the clean-clone signoff run (2026-12-21), extracted OTA, DAC and test branch: the deck's
+eight patterns read -0.39 to +3.26 fC at tt, +1.11 to +2.36 fC at ss_cold and -1.39 to
++2.70 fC at ff_hot (the lone pulse, 10000000, the largest at every corner), the fit gives
+qloop_c of -5.01, -1.22 and -5.79 fC and cdac_f of 232, 40 and 240 fF, and the model meets
+every pattern within 0.78, 0.39 and 0.87 fC.
+
+The rest of this section was taken before the feed-forward was added, from `signoff sim
+signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 2` (2026-12-21), extracted OTA, DAC
+and test branch. Each cell gives the deck's charge per
 on-event, v(sum) at turn-off, and the model's pattern mode with the fitted set.
 
 | measurement | tt | ss_cold | ff_hot |
