@@ -79,18 +79,15 @@ low costs time or clarity.
        leak bench's ramps are 6 us; the 40-draw bench is one operating point; the test leg's
        DC sweep moved to ``make spare``; recorded runs live outside CI
      - CI's duration and each bench's time, from the clean-clone ``.ci/run`` of 2026-12-21
-       with the model (the channel's configuration on seven cores, the drawn blocks' beside
-       it on one): 1649 s in all; spec group 1212 s, faults 394 s (the dump fault's model
-       bench at three corners is the longest); conv 294 to 346 s a run (its transistor run
-       about two thirds, the parameter decks and the model the rest), model 233 to 249 s,
-       dark 398 to 450 s, test 202 to 218 s, leak 97 to 113 s, flow 254 s, stab 21 to 34 s,
-       cmp_offset 9 to 17 s a draw, match 1 to 2 s a draw, logic 3 s; signoff/ota.toml about
-       1400 s on its one core, beside the channel. The spec group is near its floor: about
-       8,000 CPU-seconds of runs on seven cores. The same figures took 1565 and 1879 s in
-       two more runs (the spec group varies by a quarter from run to run on this machine).
-       With ota_drive in 5 mV steps and the channel on all eight cores: 1481 s, spec group
-       998 s, faults 417 s, signoff/ota.toml 565 s. Met (under 30 minutes); the 1879 s run
-       was not, before that change (design notes)
+       on 8 cores (the channel's configuration on all eight, the drawn blocks' beside it on
+       one more): 1469 s and 155 CPU-minutes in all (user and system time of every process);
+       spec group 1155 s, faults 223 s, signoff/ota.toml 71 s. A run each: conv 332 to 415 s
+       (its parameter decks about 120 s, loopdac.sp 62 s of it), dark 393 to 440 s, model 236
+       to 254 s, test 182 to 218 s, patterns 128 to 131 s, leak 100 to 120 s, flow 253 s,
+       stab 26 to 30 s, cmp_offset 11 to 17 s a draw, match 1 to 2 s a draw, logic 2 s. On
+       2 cores (``taskset -c 0,1``, nproc 2) a clean clone of the day's earlier commit, with
+       the job counts from nproc but before the model's on-event charge and the feed-forward,
+       took 4305 s and 140 CPU-minutes
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium
@@ -233,7 +230,10 @@ low costs time or clarity.
        from a settled operating point without the StrongARM. The dark bench keeps its two
        windows while every empty window restarts the sequence; it shortens with the
        64-window restart (Q3)
-     - {Q7RUN}
+     - Clean-clone ``.ci/run``, 2026-12-21: 1469 s and 155 CPU-minutes on 8 cores (R9);
+       4305 s and 140 CPU-minutes on 2 cores for the earlier commit. The modes' 85
+       CPU-minutes would bring the 8-core figure to about 240, over the 220 aimed at, so the
+       dark bench's saving (Q3) is still needed
    * - Q8
      - ``make demo`` stopped with make's Error 1 on a fresh clone when any row at 5 uA
        missed, before drawing its plot

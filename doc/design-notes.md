@@ -238,6 +238,13 @@ section says it is about a layout.
   ones (104) and the logic's count (103) disagreed. The channel's charge is not kept to a
   hundredth of a count with the looser tolerance.
 
+- On a machine with 2 cores every conv run met its 25-minute limit: `make signoff` ran
+  `signoff run -j 8` whatever the machine, so eight runs shared two cores. Fix: make signoff,
+  make crossings and make linearity take their job counts from `nproc`. A clean clone run
+  under `taskset -c 0,1` (nproc 2) passed in 4305 s with 140 CPU-minutes (2026-12-21, the
+  day's earlier commit with the nproc change and the transient ota_drive); the same content
+  took 155 CPU-minutes on 8 cores, where eight runs share the memory and the caches.
+
 ## Model parameters (model/params.py, model/decks/)
 
 - ota.sp took 1 to 2 minutes a corner under `signoff sim` (10 s by plain ngspice), with
