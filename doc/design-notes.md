@@ -242,8 +242,8 @@ section says it is about a layout.
   `signoff run -j 8` whatever the machine, so eight runs shared two cores. Fix: make signoff,
   make crossings and make linearity take their job counts from `nproc`. A clean clone run
   under `taskset -c 0,1` (nproc 2) passed in 4305 s with 140 CPU-minutes (2026-12-21, the
-  day's earlier commit with the nproc change and the transient ota_drive); the same content
-  took 155 CPU-minutes on 8 cores, where eight runs share the memory and the caches.
+  day's earlier commit with the nproc change and the transient ota_drive); the
+  final commit took 155 CPU-minutes on 8 cores, where eight runs share the memory and caches.
 
 ## Model parameters (model/params.py, model/decks/)
 
