@@ -479,6 +479,9 @@ the fit, which also holds the comparator's delays), and with the feed-forward th
 in 1010 for longer near mid-scale (110 on-events at 5.2 uA against 89 before), so the same
 charge bends the curve more. The fitted charge also leaves an input dependence at tt and
 ff_hot (0.067 counts rms around the fit), the (5 uA - Iin) slope of the onevent figures.
-One attempt of three has been made; the stretch at ss_cold stands in signoff/pending with
-its figure. The next attempt would take the steering edges' charge at ss_cold, which sits
+The bow at ss_cold is the circuit's, not the solver's: conv without device bypass at ss_cold
+(0.1, 3.3, 5.2 and 9.5 uA, a copy of benches/conv.sp through `make linearity`'s bench,
+2026-12-21) gave corrected errors within 0.015 count of the runs with bypass (+0.474 against
++0.469 at 5.2 uA, +0.213 against +0.197 at 9.5 uA). One attempt of three has been made; the
+stretch at ss_cold stands in signoff/pending with its figure. The next attempt would take the steering edges' charge at ss_cold, which sits
 in the drawn DAC's drivers.
