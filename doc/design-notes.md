@@ -367,6 +367,18 @@ femtocoulombs, not the charge the model carries. It is replaced by the project r
 corrected_agreement: the model's residue-corrected count error within 0.25 count of the
 transistors' at every corner and input (conv prints both).
 
+- The model's INL at ss_cold (0.084% FS) stays 0.054% FS under the transistors' own
+  (0.138%, `make linearity`), while tt and ff_hot agree within 0.024%. Cause, in part: the
+  loop-DAC deck leaves the StrongARM out (0.25 fC of kickback per on-event at tt), and at
+  ss_cold its kickback is larger. With the StrongARM put back in a copy of the deck
+  (`signoff sim signoff/alacount.toml patterns --corner ss_cold`, 2026-12-21) the patterns
+  after the first four read 1.0 and 1.5 fC more at 10 and 111000 (2.90 against 1.91 fC,
+  2.95 against 1.47 fC), near the 1.4 fC the model misses in the running channel; the first
+  four patterns read up to 1000 fC, because the StrongARM does not settle from the deck's
+  operating-point start. Not fixed yet: the deck needs the StrongARM and a lead-in of a few
+  clocks, which roughly doubles its run in every conv, model and patterns run. The row
+  stands in signoff/pending.
+
 ## The DAC's charge per on-event
 
 The residue-corrected counts of the transistor channel lost 6 to 9 fC at each DAC on-event at
