@@ -156,8 +156,8 @@ agrees with the transistors' own (next section) within 0.024% FS at tt and 0.004
 but not at ss_cold: 0.084% against 0.138%. There the transistors lose about 3.3 fC per
 on-event in the running channel, where the loop-DAC deck, driven by fixed patterns without
 the StrongARM, reads 1.1 to 2.4 fC, so the model carries less of the bow than the circuit
-has. A copy of the deck with the StrongARM in reads 1.0 to 1.5 fC more at ss_cold, most of
-the difference (design notes). The model bench exits with an error unless its counts rise with the input and both end
+has. A copy of the deck with the StrongARM in reads 0.2 to 1.5 fC more at ss_cold on its settled
+patterns, much of the difference (design notes). The model bench exits with an error unless its counts rise with the input and both end
 points lie within 2% FS of ideal, so a stuck loop cannot read a small INL; it prints its gain
 error and offset (-0.031%, 3.8 counts of 65536 at tt).
 

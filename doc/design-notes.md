@@ -371,11 +371,11 @@ transistors' at every corner and input (conv prints both).
   (0.138%, `make linearity`), while tt and ff_hot agree within 0.024%. Cause, in part: the
   loop-DAC deck leaves the StrongARM out (0.25 fC of kickback per on-event at tt), and at
   ss_cold its kickback is larger. With the StrongARM put back in a copy of the deck
-  (`signoff sim signoff/alacount.toml patterns --corner ss_cold`, 2026-12-21) the patterns
-  after the first four read 1.0 and 1.5 fC more at 10 and 111000 (2.90 against 1.91 fC,
-  2.95 against 1.47 fC), near the 1.4 fC the model misses in the running channel; the first
-  four patterns read up to 1000 fC, because the StrongARM does not settle from the deck's
-  operating-point start. Not fixed yet: the deck needs the StrongARM and a lead-in of a few
+  (`signoff sim signoff/alacount.toml patterns --corner ss_cold`, 2026-12-21) the last
+  three patterns read 1.0, 1.5 and 0.2 fC more (10: 2.90 against 1.91 fC, 111000: 2.95
+  against 1.47 fC, 10000000: 2.53 against 2.36 fC), near the 1.4 fC the model misses in the
+  running channel. The fifth (1100) read 6.47 against 1.87 fC and the first four up to
+  1000 fC, because the StrongARM does not settle from the deck's operating-point start. Not fixed yet: the deck needs the StrongARM and a lead-in of a few
   clocks, which roughly doubles its run in every conv, model and patterns run. The row
   stands in signoff/pending.
 
