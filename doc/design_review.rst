@@ -87,8 +87,10 @@ low costs time or clarity.
        stab 26 to 30 s, cmp_offset 11 to 17 s a draw, match 1 to 2 s a draw, logic 2 s. On
        2 cores (``taskset -c 0,1``, nproc 2) a clean clone of the day's earlier commit, with
        the job counts from nproc but before the model's on-event charge and the feed-forward,
-       took 4305 s and 140 CPU-minutes. A second 8-core clean clone of the final code took
-       1429 s and 138 CPU-minutes, with the same figures
+       took 4305 s and 140 CPU-minutes. Two more 8-core clean clones of the final code took
+       1429 s with 138 CPU-minutes and 1664 s with 171 CPU-minutes, with the same figures:
+       the run time spreads by a sixth from run to run on this machine, so the 30 minutes
+       hold with about 2 minutes to spare at worst
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium

@@ -102,8 +102,9 @@ doc/plots/demo_5u.png of vout and the bits; a few minutes):
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; 1469 s and 155 CPU-minutes on 8 cores in a
-clean-clone run of 2026-12-21, and 4305 s on 2 cores for an earlier commit of the same day):
+configuration in signoff/ and the pending list; 1429 to 1664 s and 138 to 171 CPU-minutes on
+8 cores in three clean-clone runs of 2026-12-21, and 4305 s on 2 cores for an earlier commit
+of the same day):
 
     make check
 
