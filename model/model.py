@@ -144,14 +144,19 @@ def run_pattern(vvp, params, folder):
 
 
 # ---- figures ---------------------------------------------------------------------------------
+def endpoint_slope(currents, counts):
+    """The points as arrays and the slope of the line through the first and last."""
+    currents = np.asarray(currents, float)
+    counts = np.asarray(counts, float)
+    return currents, counts, (counts[-1] - counts[0]) / (currents[-1] - currents[0])
+
+
 def inl_pct_fs(currents, counts, window):
     """Largest distance of the counts from the line through the first and last points, in %
     of the window."""
-    currents = np.asarray(currents, float)
-    counts = np.asarray(counts, float)
     if len(currents) < 3 or len(currents) != len(counts):
         raise ValueError("INL needs at least three points, one count each")
-    slope = (counts[-1] - counts[0]) / (currents[-1] - currents[0])
+    currents, counts, slope = endpoint_slope(currents, counts)
     line = counts[0] + slope * (currents - currents[0])
     return float(np.max(np.abs(counts - line)) / window * 100)
 
@@ -164,9 +169,7 @@ def corrected_count(ones, held):
 
 def transfer_figures(currents, counts, window):
     """Gain error (%) and offset (counts) of the line through the first and last points."""
-    currents = np.asarray(currents, float)
-    counts = np.asarray(counts, float)
-    slope = (counts[-1] - counts[0]) / (currents[-1] - currents[0])
+    currents, counts, slope = endpoint_slope(currents, counts)
     gain_err_pct = (slope * FULL_SCALE / window - 1) * 100
     return gain_err_pct, counts[0] - slope * currents[0]
 

@@ -137,30 +137,20 @@ def test_charge_on_the_pin_and_sum_counts_with_its_capacitance(tmp_path):
     assert got.n_corr == pytest.approx(0.2 + 0.005, abs=1e-9)
 
 
-@pytest.mark.parametrize("shift, inside", [
-    (-T, False),      # a period before the start read
-    (-2e-9, False),   # just before it
-    (+1e-9, True),    # starting at the read
-    (+T, True),
+@pytest.mark.parametrize("edge, shift, inside", [
+    (0, -T, False),      # a period before the start read
+    (0, -2e-9, False),   # just before it
+    (0, +1e-9, True),    # starting at the read
+    (0, +T, True),
+    (1, -T, True),
+    (1, -2e-9, True),
+    (1, +1e-9, False),
+    (1, +T, False),
 ])
-def test_the_start_read_is_at_its_own_edge(tmp_path, shift, inside):
-    start, end = window_reads()
+def test_each_read_is_at_its_own_edge(tmp_path, edge, shift, inside):
+    at = window_reads()[edge] + shift
     bits = np.zeros(400, int)
-    quiet_run(tmp_path, bits, lambda t: 1.0 + steps(t, [(-0.2, start + shift)]))
-    got = residue.corrected_count(tmp_path, 0, VDD)
-    assert got.n_corr == pytest.approx(1.0 if inside else 0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("shift, inside", [
-    (-T, True),
-    (-2e-9, True),
-    (+1e-9, False),
-    (+T, False),
-])
-def test_the_end_read_is_at_its_own_edge(tmp_path, shift, inside):
-    start, end = window_reads()
-    bits = np.zeros(400, int)
-    quiet_run(tmp_path, bits, lambda t: 1.0 + steps(t, [(-0.2, end + shift)]))
+    quiet_run(tmp_path, bits, lambda t: 1.0 + steps(t, [(-0.2, at)]))
     got = residue.corrected_count(tmp_path, 0, VDD)
     assert got.n_corr == pytest.approx(1.0 if inside else 0.0, abs=1e-9)
 
