@@ -11,7 +11,10 @@ Bodies: NMOS on avss, PMOS on avdd.} 40 -660 0 0 0.25 0.25 {}
 T {MI1, MI2: two inverters an input, n 0.5 / p 0.5
 then n 1 / p 2. The StrongARM sees the same load
 in every latch state (no hysteresis), and the
-nfet-strong first stage trips only once it has decided.} 40 -540 0 0 0.2 0.2 {}
+nfet-strong first stage trips only once it has decided.
+MI2Nr: n 0.42 / 1, so the reset edge comes 0.2 ns late
+and the DAC's pulse regains what its steering edges
+lose, more where the supply is low and cold.} 40 -540 0 0 0.2 0.2 {}
 T {MA1: clear pfet 2/0.15 nf 2 in series with
 the set pull-up, wide so the set edge stays quick.
 MA2, MA3: 0.84/0.15, equal. MA4, MA5: 1/0.15.
@@ -204,7 +207,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 260 450 0 0 {name=MI2Nr L=0.15 W=1 nf=1 mult=1 body=avss
+C {sky130_fd_pr/nfet3_01v8.sym} 260 450 0 0 {name=MI2Nr L=1 W=0.42 nf=1 mult=1 body=avss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
