@@ -181,12 +181,13 @@ low costs time or clarity.
        loop-DAC deck's patterns (settled bias, four patterns in both orders); conv prints the
        residue-corrected error of both sides. The DAC's common node took the charge to the
        dump while sum sat below vref by the OTA's input error: half of each DAC step is now
-       fed forward into vout, so sum ends an on-period at vref
-     - ``make linearity`` (doc/runs/linearity.txt: INL 0.074, 0.138 and 0.055% FS at tt, ss_cold and ff_hot, 0.70, 3.29 and 0.17 fC per on-event, against 0.154, 0.121 and 0.149% and 6.5, 3.7 and 7.0 fC before); conv at every corner and input
-       (project row corrected_agreement, within 0.25 count: -0.234 worst, ss_cold 5 uA); patterns at every
-       corner (project row model_patterns, within 1 fC: 0.87 fC worst, ff_hot); model (inl: 0.050, 0.084 and 0.052% FS; 0.054% FS from the transistors' at ss_cold, in signoff/pending). The
-       transistors' INL misses the 0.1% stretch at ss_cold after one attempt, in
-       signoff/pending
+       fed forward into vout, so sum ends an on-period at vref. The DAC's steering still lost
+       up to 3 fC at its turn-on at ss_cold: the comparator's latch now brings its reset edge
+       0.14 to 0.20 ns late, more at low supply and cold, so each pulse regains it
+     - ``make linearity`` (doc/runs/linearity.txt: INL 0.073, 0.058 and 0.079% FS at tt, ss_cold and ff_hot, -1.08, 1.27 and -1.26 fC per on-event, against 0.074, 0.138 and 0.055% and 0.70, 3.29 and 0.17 fC with the feed-forward alone, and 0.154, 0.121 and 0.149% and 6.5, 3.7 and 7.0 fC before it); conv at every corner and input
+       (project row corrected_agreement, within 0.25 count: -0.234 worst, ss_cold 5 uA, before the latch change; -0.089 worst at tt and ss_cold, 5 and 9 uA, after it); patterns at every
+       corner (project row model_patterns, within 1 fC: 0.87 fC worst, ff_hot; 0.757 fC worst, tt, after the latch change); model (inl: 0.062, 0.029 and 0.074% FS after the latch change, within 0.029% FS of the transistors'). The
+       transistors' INL meets the 0.1% stretch at every corner after the second of three attempts
    * - Q2
      - The reset T-switch's standard-Vt halves barely conduct near vref: a reset of 9
        clocks with Cint charged leaves vout - sum at 316 mV at ss_cold and 113 mV at tt, so

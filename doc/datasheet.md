@@ -151,13 +151,15 @@ clocks each, at each corner: the model with that corner's block parameters, the 
 of the clean-clone signoff run (2026-12-21), plotted by meas/plot_model.py.*
 
 The model's count agrees with the transistors' within one count at every corner and input,
-and its residue-corrected error within 0.25 count (worst -0.234 at ss_cold, 5 uA). Its INL
-agrees with the transistors' own (next section) within 0.024% FS at tt and 0.004% at ff_hot,
-but not at ss_cold: 0.084% against 0.138%. There the transistors lose about 3.3 fC per
-on-event in the running channel, where the loop-DAC deck, driven by fixed patterns without
-the StrongARM, reads 1.1 to 2.4 fC, so the model carries less of the bow than the circuit
-has. A copy of the deck with the StrongARM in reads 0.2 to 1.5 fC more at ss_cold on its settled
-patterns, much of the difference (design notes). The model bench exits with an error unless its counts rise with the input and both end
+and its residue-corrected error within 0.25 count (worst -0.234 at ss_cold, 5 uA). Those
+figures are from before the latch's later reset edge (Linearity on transistors). With it,
+`signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-21) reads
+the model's INL as 0.062, 0.029 and 0.074% FS, against the transistors' 0.073, 0.058 and
+0.079% (`make linearity`), so they agree within 0.011, 0.029 and 0.005% FS. Conv at tt and
+ss_cold, 5 and 9 uA, puts the two corrected errors within 0.089 count of each other. At ss_cold the model
+still carries less of the bow than the circuit has, since the loop-DAC deck is driven by
+fixed patterns without the StrongARM. A copy of the deck with the StrongARM in read 0.2 to
+1.5 fC more at ss_cold on its settled patterns before the change (design notes). The model bench exits with an error unless its counts rise with the input and both end
 points lie within 2% FS of ideal, so a stuck loop cannot read a small INL; it prints its gain
 error and offset (-0.031%, 3.8 counts of 65536 at tt).
 
@@ -174,25 +176,28 @@ on a copy of the MIM. doc/runs/linearity.txt (2026-12-21) holds every point:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| INL of the corrected counts, endpoint line (stretch 0.1%, limit 0.3%) | 0.074% FS | **0.138% FS** | 0.055% FS |
-| charge each on-event fails to take from sum, fitted with offset and gain | 0.70 fC | 3.29 fC | 0.17 fC |
-| gain error / offset of that fit | -0.144% / +0.12 counts | +0.035% / +0.04 counts | -0.208% / +0.12 counts |
-| rms of the corrected errors around the fit | 0.067 counts | 0.026 counts | 0.067 counts |
+| INL of the corrected counts, endpoint line (stretch 0.1%, limit 0.3%) | 0.073% FS | 0.058% FS | 0.079% FS |
+| charge each on-event fails to take from sum, fitted with offset and gain | -1.08 fC | 1.27 fC | -1.26 fC |
+| gain error / offset of that fit | -0.148% / +0.12 counts | +0.032% / +0.04 counts | -0.210% / +0.12 counts |
+| rms of the corrected errors around the fit | 0.063 counts | 0.030 counts | 0.070 counts |
 | Cint at the corner (kit) | 5.030 pF | 5.630 pF | 4.460 pF |
 
 ![INL of the transistors' corrected counts](plots/linearity_inl.png)
 
 *INL of the residue-corrected counts against the endpoint line, transistors, with the model's
-INL at the same corners beside it: `make linearity` (2026-12-21), plotted by
-meas/linearity.py; the model's curves from the model benches of the clean-clone signoff run.*
+INL at the same corners beside it: `make linearity LINEARITY_JOBS=4` (2026-12-21 20:40 UTC),
+plotted by meas/linearity.py; the model's curves from `signoff sim signoff/alacount.toml model
+--corner tt,ss_cold,ff_hot -j 3` on the same circuit (2026-12-21), added by the script's
+--model option.*
 
 Before the DAC's feed-forward into vout the same record read 0.154, 0.121 and 0.149% FS with
-6.5, 3.7 and 7.0 fC per on-event. At tt and ff_hot what is left follows the input as
-(5 uA - Iin), positive below mid-scale and negative above, which the single fitted charge
-does not hold (hence the larger rms). At ss_cold the charge comes with the steering edges,
-not with sum's dip, and the stretch of 0.1% is missed: one attempt of three has been made
-(design notes, "The DAC's charge per on-event"). The INL limit of 0.3% holds at every corner
-on transistors as on the model.
+6.5, 3.7 and 7.0 fC per on-event, and with the feed-forward alone 0.074, 0.138 and 0.055% FS
+with 0.70, 3.29 and 0.17 fC. The comparator's latch now brings its reset edge about 0.2 ns
+late, so each DAC pulse is longer by a delay that grows at low supply and cold, as the charge
+the DAC's steering edges lose does (design notes, "The DAC's charge per on-event"). At tt and
+ff_hot what is left follows the input as (5 uA - Iin), which the single fitted charge does
+not hold (hence the larger rms), and the worst point sits above mid-scale. The stretch of
+0.1% and the limit of 0.3% hold at every corner.
 
 ## Noise (estimate)
 
@@ -358,8 +363,6 @@ notes).
 ## Open items
 
 What is not met or not built stands in signoff/pending, which CI prints:
-- the transistors' INL within the 0.1% stretch at ss_cold (0.138% FS from `make linearity`,
-  after one attempt of three);
 - the later modes (the second range and the bipolar input, with the sourcing DAC and a
   planted fault for each), not built yet;
 - the reset T-switch's re-centring at every corner, summed windows at low currents (a restart

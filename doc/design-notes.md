@@ -377,7 +377,10 @@ transistors' at every corner and input (conv prints both).
   running channel. The fifth (1100) read 6.47 against 1.87 fC and the first four up to
   1000 fC, because the StrongARM does not settle from the deck's operating-point start. Not fixed yet: the deck needs the StrongARM and a lead-in of a few
   clocks, which roughly doubles its run in every conv, model and patterns run. The row
-  stands in signoff/pending.
+  stands in signoff/pending. After the latch's later reset edge (attempt 2 in "The DAC's charge
+  per on-event") the model reads 0.062, 0.029 and 0.074% FS against the transistors' 0.073,
+  0.058 and 0.079%, within 0.03% at every corner (0.029% at ss_cold, a thin margin), so the
+  row was taken off the pending list. The deck still leaves the StrongARM out.
 
 ## The DAC's charge per on-event
 
@@ -497,3 +500,101 @@ The bow at ss_cold is the circuit's, not the solver's: conv without device bypas
 +0.469 at 5.2 uA, +0.213 against +0.197 at 9.5 uA). One attempt of three has been made; the
 stretch at ss_cold stands in signoff/pending with its figure. The next attempt would take the steering edges' charge at ss_cold, which sits
 in the drawn DAC's drivers.
+
+Attempt 2, the one kept: the latch's reset edge comes about 0.2 ns late (xschem/srlatch.sch,
+MI2Nr). We first looked at where the DAC's own deficit sits. In a copy of the dacpulse deck
+(the srlatch cell driving the extracted DAC, sum and dump held at vref by ideal sources)
+the current into sum was integrated across each edge against a step at q's 50% crossing
+(`signoff sim` on a scratch configuration with the channel's cells, corners and extracted
+layouts, 2026-12-21). The figures against q are the DAC's own, and they moved by under 0.4 fC
+with the latch change. These are from the kept latch:
+
+| DAC edge charge against q at 50% | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| on-edge / off-edge | -3.67 / +2.42 fC | -6.48 / +2.53 fC | -4.17 / +3.65 fC |
+| net per pulse (dacpulse's qerr_c) | -1.01 fC | -3.05 fC | -0.16 fC |
+| q against qb at 50%, set / reset (qb first on reset) | 0.010 / 0.057 ns | 0.007 / 0.075 ns | 0.010 / 0.046 ns |
+
+The on-edge is the slow one. The sum side's gate (gs) rises with qb through its fast pull-up,
+but sum takes the whole current only once the dump side's gate (gd) has come down through
+the slow 0.42/0.5 pull-down, about 0.5 ns at ss_cold, where the switches have the least
+gate overdrive. The latch's skew between q and qb accounts for little. Delaying q's fall
+alone (MP1q 0.42/0.5) moved the dump gate's rise 0.68 ns later at ss_cold and gave back only
+0.24 fC, because sum's switch still turns off with qb. Slowing qb's rise (MN1qb 0.42/0.3)
+moved qb by only 0.02 ns (0.3 fC).
+
+The fix leaves the DAC's make-before-break alone and moves the whole reset edge, q and qb
+together: the reset input's second inverter pulls rd_n down through an nfet of 0.42/1 in
+place of 1/0.15. The set edge and the StrongARM's loads do not change (the first inverters
+on both inputs are as before), so the offset and the hysteresis stay. The added delay is
+one long nfet's, so it grows where the supply is low and cold, as the loss does, though
+less steeply (1.4 to 2.1 against 0.16 to 3.05 fC). Sweep of MI2Nr's length (W 0.42), charge
+per pulse gained against 1/0.15 and q's fall moved later, same copy of dacpulse:
+
+| MI2Nr length | 0.3 | 0.5 | 0.8 | 1.0 (kept) | 1.2 |
+|---|---|---|---|---|---|
+| ss_cold | 0.42 fC, 0.04 ns | 0.95 fC, 0.09 ns | 1.58 fC, 0.16 ns | 2.05 fC, 0.20 ns | 2.60 fC, 0.26 ns |
+| tt | 0.37 fC, 0.03 ns | 0.80 fC, 0.08 ns | 1.30 fC, 0.13 ns | 1.7 fC, 0.16 ns | 2.10 fC, 0.20 ns |
+| ff_hot | 0.30 fC, 0.03 ns | 0.70 fC, 0.07 ns | 1.10 fC, 0.11 ns | 1.4 fC, 0.14 ns | 1.70 fC, 0.17 ns |
+
+A length of 1 um puts the ss_cold loss near zero and leaves tt and ff_hot taking 0.7 to 1.2 fC
+more than their 1 pC, which the INL at those corners tolerates (from the attempt 1 record, a
+shift of up to 2.4 fC at tt and 1.8 fC at ff_hot keeps them within 0.1%).
+
+| onevent, attempt 2 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2.5 uA, 1000 / 11000000 | 0.33 / 1.11 fC | -0.10 / -0.12 fC | -0.07 / 0.75 fC |
+| 5 uA, 1010 / 1100 | -2.07 / -1.65 fC | -0.36 / -0.44 fC | -2.74 / -2.29 fC |
+| 7.5 uA, 1110 / 11111100 | -4.23 / -4.60 fC | -0.86 / -1.18 fC | -5.17 / -5.61 fC |
+
+Every onevent figure moved by 1.6 to 2.1 fC toward negative, as the pulse sweep says
+(`signoff sim benches/onevent.toml onevent --corner tt,ss_cold,ff_hot --at iin=I -j 3`,
+2026-12-21). At ss_cold every pattern now sits within 1.2 fC of zero. At tt and ff_hot the
+(5 uA - Iin) slope is still there, so the patterns of 7.5 uA read -4.2 to -5.6 fC, past
+the 4 fC budget for one pattern, though the charge fitted over the whole range (below) is
+-1.1 and -1.3 fC and the INL there holds. The
+fitted charge in the running channel holds about 1.6 fC more than onevent at ss_cold, before
+and after the change (3.29 against 1.5 to 1.9 fC, now 1.27 against -0.4 fC at 5 uA), which is
+the StrongARM's share (onevent has the latch but no StrongARM). The change does not touch it.
+
+`make linearity LINEARITY_JOBS=4` on attempt 2 (doc/runs/linearity.txt, 2026-12-21 20:40 UTC,
+extracted OTA, DAC and test branch, 45 minutes on a shared machine):
+
+| make linearity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge per on-event, fitted, attempt 1 / attempt 2 | 0.70 / -1.08 fC | 3.29 / 1.27 fC | 0.17 / -1.26 fC |
+| INL of the corrected counts, attempt 1 / attempt 2 | 0.074 / 0.073% FS | 0.138 / 0.058% FS | 0.055 / 0.079% FS |
+| worst input, attempt 2 | 6.3 uA | 3.3 uA | 6.3 uA |
+
+The stretch of 0.1% FS now holds at all three corners. At tt and ff_hot the worst point moved
+from below mid-scale to above it, since the negative charge per on-event now adds to the
+(5 uA - Iin) slope there.
+
+What else moved, each through `signoff sim signoff/alacount.toml BENCH` (2026-12-21): stab
+and tbstab with `--corner tt,ss_cold,ff_hot -j 3`, conv with `--corner tt,ss_cold --at
+iin=5u,9u -j 2`, test at ss_cold, leak at ff_hot and cmp_offset at tt (40 draws):
+
+| row | attempt 1 | attempt 2 |
+|---|---|---|
+| stab, normal / test / reset, tt | 101.86 / 68.92 / 68.65 deg | 101.86 / 68.92 / 68.65 deg |
+| stab, ss_cold | 92.71 / 71.91 / 71.65 deg | 92.71 / 71.91 / 71.65 deg |
+| stab, ff_hot | 93.51 / 66.67 / 66.38 deg | 93.51 / 66.67 / 66.38 deg |
+| tbstab, tt / ss_cold / ff_hot | 70.99 / 71.42 / 69.85 deg | 70.99 / 71.42 / 69.85 deg |
+| conv count, 5 / 9 uA, tt | 128 / 230 | 128 / 230 |
+| conv count, 5 / 9 uA, ss_cold | 128 / 231 | 128 / 231 |
+| analog supply power at 5 / 9 uA, tt | 164.9 / 163.6 uW | 164.2 / 163.7 uW |
+| model agreement, conv, 5 and 9 uA, tt and ss_cold | within 1 count | within 1 count |
+| model against transistors, corrected error, 5 / 9 uA, tt | +0.105 worst (9 uA, clean-clone run) | +0.006 / +0.077 counts |
+| the same, ss_cold | -0.234 worst (5 uA, clean-clone run) | -0.089 / +0.010 counts |
+| test, ss_cold: count / pass | 32 / 1 | 32 / 1 |
+| leak, ff_hot: input error | -0.011 nA | -0.0054 nA |
+| cmp_offset, tt, 40 draws: mean +- 3 sigma | -35.0 to +34.6 mV | -35.0 to +34.6 mV |
+| model_patterns, tt / ss_cold / ff_hot (patterns, `--corner tt,ss_cold,ff_hot -j 3`) | 0.78 / 0.39 / 0.87 fC | 0.757 / 0.37 / 0.735 fC |
+| model's INL, tt / ss_cold / ff_hot (model, `--corner tt,ss_cold,ff_hot -j 3`) | 0.050 / 0.084 / 0.052% FS | 0.062 / 0.029 / 0.074% FS |
+
+The model needs no change for this. Its latch delays (tq_latch_set_s, tq_latch_reset_s) come
+from the loop-DAC deck, which includes the top and drives the real srlatch cell, and dacpulse
+judges the DAC against q's own width, so the later reset reaches the model through the latch
+delays at every run. The stretch row and the model's INL agreement row (now within 0.029% FS
+at ss_cold) left signoff/pending. Attempt 3 was not made. dark, match, the crossings and the
+clean-clone run were not run again on it.

@@ -28,9 +28,14 @@ strongarm (11 devices):
 - With inp > inn, xp falls first, outn goes to 0 and outp stays at avdd.
 
 srlatch (26 devices):
-- s_n and r_n each drive two identical inverters first (n 0.5 / p 0.5, then n 1 / p 2),
-  giving sd_n and rd_n. The StrongARM outputs therefore see the same load whatever state
-  the latch holds (see Design failures).
+- s_n and r_n each drive two inverters first (n 0.5 / p 0.5, then n 1 / p 2), giving sd_n
+  and rd_n. The StrongARM outputs therefore see the same load whatever state the latch
+  holds (see Design failures).
+- The second inverter on r_n pulls rd_n down through a long nfet, 0.42/1 in place of
+  1/0.15. It brings the reset edge (q falling, qb rising) about 0.2 ns late and leaves
+  the set edge alone, so each DAC pulse is that much longer. The DAC's steering loses
+  charge at its turn-on, most at ss_cold, and the long nfet's delay grows the same way
+  (design notes, "The DAC's charge per on-event").
 - qi = NOT(clr OR (sd_n AND qbi)). This is a NAND gate with a clear leg: a series clear
   pfet of 2/0.15 and a parallel clear nfet.
 - qbi = NAND(rd_n, qi).
@@ -158,6 +163,14 @@ to within 30 uV of vref at tt and ss_cold. At ff_hot it sits 0.38 mV above vref.
 | kickback, vref pin / vout | 1.05 / 1.36 mV | 1.17 / 1.58 mV | 1.27 / 1.77 mV |
 
 ## Delay against overdrive (design-review case)
+
+The delay tables on this page were measured before the reset input's second inverter
+became 0.42/1. With it the reset edge (q falling, qb rising) comes 0.16 / 0.20 / 0.14 ns
+later at tt / ss_cold / ff_hot, and the set edge is unchanged within 1 ps (the latch driving
+the extracted dac as in model/decks/dacpulse.sp, a scratch copy through `signoff sim`,
+2026-12-21). So the q fall and qb rise columns below now read that much longer, and q's fall
+lags its rise by about that delay on purpose. The model takes the latch's own delays from the
+loop-DAC deck at each run, so it follows. cmp_delay was not run again.
 
 The bench is `cmp_delay.sp`, with vout moving and vref fixed as in the top. The
 overdrive is vref - vout, and all delays are measured from the clock edge at 50 %. q

@@ -207,6 +207,11 @@ on-event, v(sum) at turn-off, and the model's pattern mode with the fitted set.
 | cdac_f | 222 fF | 45 fF | 231 fF |
 | tq_latch_set_s / tq_latch_reset_s | 0.495 / 0.550 ns | 0.795 / 0.862 ns | 0.356 / 0.404 ns |
 
+With the latch's slower reset input (a 0.42/1 nfet in rd_n's pull-down) the model bench of
+`signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-21) reads
+tq_latch_set_s / tq_latch_reset_s as 0.506 / 0.743, 0.809 / 1.074 and 0.366 / 0.569 ns. The
+other figures on this page are from before that change.
+
 The same pattern after two different patterns reads within 0.6 fC at tt and ff_hot (a1 and
 a2, b1 and b2, c1 and c2, d1 and d2), and within 0.93 fC at ss_cold, where the release switch
 (11.9 kohm) and the sensor settle over about a period. That memory is real, and the model
