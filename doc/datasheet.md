@@ -351,8 +351,8 @@ notes).
 | OTA | supply current | 56.5 uA | 58.7 uA | 60.3 uA | schematic |
 | OTA | output swing (gain above 40 dB), 10 uA each way | 0.26 to 1.34 V | 0.32 to 1.47 V | 0.36 to 1.60 V | schematic |
 | OTA | output current limit, each way (2 x 25 uA folding less the 30 uA tail) | 20 uA | 20 uA | 20 uA | design |
-| comparator | decision at 1 mV, q rise / fall (plan 5 ns at ss_cold), alone with bench loads | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns | schematic |
-| comparator | the same in its top-level surroundings (model/decks/cmp.sp) | 1.16 / 1.21 ns | 0.63 / 0.68 ns | 0.47 / 0.53 ns | schematic, extracted integrator and DAC |
+| comparator | decision at 1 mV, q rise / fall (plan 5 ns at ss_cold), alone with bench loads, before the later reset edge | 1.36 / 1.18 ns | 0.71 / 0.70 ns | 0.56 / 0.55 ns | schematic |
+| comparator | the same in its top-level surroundings (model/decks/cmp.sp), with the later reset edge | 1.17 / 1.42 ns | 0.64 / 0.86 ns | 0.48 / 0.68 ns | schematic, extracted integrator and DAC; signoff sim, model |
 | comparator | kickback on vref / vout (plan 10 mV) | 1.96 / 0.69 mV | 2.02 / 0.74 mV | 1.94 / 0.79 mV | schematic |
 | comparator | average current at 10 MHz (plan 15 uA) | 1.26 uA | 1.45 uA | 2.32 uA | schematic |
 | DAC | charge error per on-event (1010 pattern, inverter drive, no width correction; plan 4 fC) | 0.50 fC | 1.25 fC | 1.61 fC | schematic |
