@@ -49,6 +49,10 @@ rsens iin vref 100meg
 
 xdut avdd 0 vref iref clk iin rst hold tm trim3 trim2 trim1 trim0 q vout vout sum alacount_core
 
+* the logic's input pin on q, as in the channel bench. Without it q's edges come 8 to 13 ps
+* earlier against qb's, and each pulse leaves about 0.9 fC less on sum at ss_cold.
+cq_in q 0 5f
+
 * pattern bit, changed 25 ns before each rising edge; the latch inputs go low (active) while
 * the clock is high, like the StrongARM's outputs
 vbit bit 0 pwl(0 0 200n 0 201n 1 300n 1 301n 0
