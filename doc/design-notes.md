@@ -367,17 +367,77 @@ femtocoulombs, not the charge the model carries. It is replaced by the project r
 corrected_agreement: the model's residue-corrected count error within 0.25 count of the
 transistors' at every corner and input (conv prints both).
 
-- The model's INL at ss_cold (0.084% FS) stays 0.054% FS under the transistors' own
-  (0.138%, `make linearity`), while tt and ff_hot agree within 0.024%. Cause, in part: the
-  loop-DAC deck leaves the StrongARM out (0.25 fC of kickback per on-event at tt), and at
-  ss_cold its kickback is larger. With the StrongARM put back in a copy of the deck
-  (`signoff sim signoff/alacount.toml patterns --corner ss_cold`, 2026-12-21) the last
-  three patterns read 1.0, 1.5 and 0.2 fC more (10: 2.90 against 1.91 fC, 111000: 2.95
-  against 1.47 fC, 10000000: 2.53 against 2.36 fC), near the 1.4 fC the model misses in the
-  running channel. The fifth (1100) read 6.47 against 1.87 fC and the first four up to
-  1000 fC, because the StrongARM does not settle from the deck's operating-point start. Not fixed yet: the deck needs the StrongARM and a lead-in of a few
-  clocks, which roughly doubles its run in every conv, model and patterns run. The row
-  stands in signoff/pending.
+## The model's INL at ss_cold
+
+The model's INL at ss_cold (0.084% FS, model bench) stayed 0.054% FS under the transistors'
+own (0.138%, `make linearity`), while tt and ff_hot agreed within 0.024%. Cause: the loop-DAC
+deck left out the logic's input pin on q (5 fF, cq_in of the channel bench). On that lighter
+q net each DAC pulse left about 0.9 fC less on sum at ss_cold than in the channel, and qloop_c,
+fitted to the deck, carried that shortfall into the model. Fix: loopdac.sp carries the same
+5 fF on q. It adds no run time.
+
+We found it with runs at ss_cold and 5.2 uA, the transistors' worst point, each on copies of
+the decks with the header and cells of a `signoff sim` run (2026-12-21, extracted OTA, DAC and
+test branch). The charge per on-event below is a least-squares fit of each clock period's
+charge error (the change of the charge held on Cint and the sensor, less what the input and an
+exact 10 uA DAC would leave) to a constant, the ones and the on-events, with the turn-off
+counted in the pulse.
+
+| run | charge per on-event | corrected error at 5.2 uA |
+|---|---|---|
+| transistors, conv as it stands | 2.85 fC (111 on-events) | +0.469 count |
+| the model, same input and start (conv) | 2.10 fC (90 on-events) | +0.280 count |
+| conv at reltol 1e-5 | 2.81 fC | +0.475 count |
+| conv with a 5 ns step limit | 2.85 fC | +0.468 count |
+| conv with its comparator forced to the bits of its own free run (inn 30 mV either side of vref through a source in series with vout) | 2.85 fC | +0.459 count |
+| loop-DAC deck with the real StrongARM and latch forced (100 mV) to those bits from 6 us on | 2.37 fC | |
+| the model's pattern mode on the same bits, the deck's delays | 2.40 fC | |
+
+So the solver was not the cause, nor the comparator's decisions at their natural overdrives,
+and the model followed the loop-DAC deck. The difference lay between the two benches. Over the
+first 60 of those bits the forced deck read 2.36 fC as it stood, 2.35 fC with the channel
+bench's supply ramp and reset sequence, 2.36 fC with its pins through their resistors (trims
+and hold 1 kohm, rst and tm 500 ohm), and 3.30 fC with those resistors and the 5 fF on q. The
+pattern deck with the 5 fF alone read 0.86 to 1.00 fC more on each of its eight patterns,
+while the latch's delays from the clock moved by 13 and 8 ps (0.05 fC). With the 5 fF, q
+crosses half swing 12.6 ps later against qb at turn-on and 8.3 ps at turn-off, and the DAC's
+steering pair sees that skew. The run time does not move: 54.6 s without the 5 fF and 51.0 s
+with it, the two decks side by side at ss_cold with the header of one model run.
+
+After the fix, through `signoff sim signoff/alacount.toml BENCH --corner tt,ss_cold,ff_hot`
+(model and patterns with -j 3, conv with `--at iin=0.5u,2.5u,5u,9u -j 3`, and `make
+model-plots`, 2026-12-21):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model INL, model bench | 0.052% FS | 0.117% FS | 0.053% FS |
+| transistors' INL, make linearity | 0.074% FS | 0.138% FS | 0.055% FS |
+| apart | 0.022% FS | 0.021% FS | 0.002% FS |
+| corrected_agreement, worst | +0.105 (9 uA) | -0.080 (5 uA) | +0.177 (9 uA) |
+| agreement, counts at 0.5 / 2.5 / 5 / 9 uA | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 |
+| model_patterns, worst | 0.61 fC | 0.33 fC | 0.67 fC |
+
+The model's INL at ss_cold now misses the 0.1% stretch, as the transistors' does. What is left
+of the gap at tt and ss_cold is mostly on-events: near mid-scale the model spends more of a
+window in 1100 than the transistors, which stay in 1010 (89 against 110 on-events at 5.2 uA,
+ss_cold).
+
+Other leads that did not hold:
+- The comparator's delay against overdrive. In conv with q and the clock saved at every
+  step, each q edge against the model's table at the overdrive it met gave 0.909 against
+  0.907 ns rising and 0.944 against 0.940 ns falling on average, -0.02 fC per on-event.
+- The StrongARM's kickback. Clocked on vout and vref beside the pattern-driven latch, it
+  moved the eight patterns by 0.03 to 0.17 fC at ss_cold. With the real StrongARM and latch
+  deciding the pattern (forced 100 mV), every pattern read 0.6 to 0.7 fC more, which is the
+  latch's own set and reset asymmetry (0.063 ns) that the model already takes from the deck.
+  Forced at 10 mV, the same within 0.2 fC.
+- A forced deck at 2 mV, and one forced run at 100 mV whose operating point needed true gmin
+  stepping, started their patterns with vout up to 0.43 V from vref and read up to 1000 fC.
+  The StrongARM's start in those copies, not the circuit, gave the large figures once seen
+  with the StrongARM in the deck.
+- The comparison. Taken as `make linearity` takes the transistors (conv's sequence, 256-clock
+  windows, residue-corrected, the same 11 inputs, endpoint line), the model read 0.086% FS at
+  ss_cold and a fitted 2.20 fC per on-event, the same as its bench (0.084%, 2.21 fC).
 
 ## The DAC's charge per on-event
 
