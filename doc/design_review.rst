@@ -183,9 +183,11 @@ low costs time or clarity.
        dump while sum sat below vref by the OTA's input error: half of each DAC step is now
        fed forward into vout, so sum ends an on-period at vref
      - ``make linearity`` (doc/runs/linearity.txt: INL 0.074, 0.138 and 0.055% FS at tt, ss_cold and ff_hot, 0.70, 3.29 and 0.17 fC per on-event, against 0.154, 0.121 and 0.149% and 6.5, 3.7 and 7.0 fC before); conv at every corner and input
-       (project row corrected_agreement, within 0.25 count: -0.234 worst, ss_cold 5 uA); patterns at every
-       corner (project row model_patterns, within 1 fC: 0.87 fC worst, ff_hot); model (inl: 0.050, 0.084 and 0.052% FS; 0.054% FS from the transistors' at ss_cold, in signoff/pending). The
-       transistors' INL misses the 0.1% stretch at ss_cold after one attempt, in
+       (project row corrected_agreement, within 0.25 count: +0.177 worst, ff_hot 9 uA); patterns at every
+       corner (project row model_patterns, within 1 fC: 0.67 fC worst, ff_hot); model (inl: 0.052, 0.117 and 0.053% FS, within
+       0.022% FS of the transistors' at every corner once the loop-DAC deck carried the logic's pin on q;
+       `signoff sim` of each bench, 2026-12-21). The
+       transistors' INL misses the 0.1% stretch at ss_cold after one attempt, and the model's with it, in
        signoff/pending
    * - Q2
      - The reset T-switch's standard-Vt halves barely conduct near vref: a reset of 9

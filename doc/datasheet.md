@@ -76,10 +76,10 @@ circuits before the model and the feed-forward were added).
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma of 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV (mean -0.22 mV, sigma 11.6 mV) | - | - | schematic comparator in the extracted integrator; signoff run, cmp_offset |
-| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.050% | 0.084% | 0.052% | model with the corner's block parameters; signoff run, model |
-| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; signoff run, conv |
-| residue-corrected count error, model minus transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 0.25 count | -0.005 / -0.068 / -0.022 / +0.105 | +0.003 / -0.048 / **-0.234** / -0.018 | -0.003 / -0.014 / +0.098 / +0.183 | model against the extracted core; signoff run, conv |
-| the model's charge per on-event on the loop-DAC deck's eight patterns, worst distance (project row) | within 1 fC | 0.78 fC | 0.39 fC | 0.87 fC | model against the extracted core; signoff run, patterns |
+| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.052% | 0.117% (stretch missed) | 0.053% | model with the corner's block parameters; `signoff sim` of model, 2026-12-21 |
+| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; `signoff sim` of conv, 2026-12-21 |
+| residue-corrected count error, model minus transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 0.25 count | -0.003 / -0.062 / -0.020 / +0.105 | +0.015 / +0.009 / -0.080 / +0.004 | -0.004 / -0.018 / +0.092 / +0.177 | model against the extracted core; `signoff sim` of conv, 2026-12-21 |
+| the model's charge per on-event on the loop-DAC deck's eight patterns, worst distance (project row) | within 1 fC | 0.61 fC | 0.33 fC | 0.67 fC | model against the extracted core; `signoff sim` of patterns, 2026-12-21 |
 | logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL around the model, Icarus; signoff run, logic |
 | logic through the OpenROAD flow: violations / setup slack / hold slack | 0 / 0 ns / 0 ns | 0 / 9.28 ns / 0.16 ns (worst of slow and fast) | | | sky130_fd_sc_hd, routed; signoff run, flow |
 
@@ -117,11 +117,14 @@ Every parameter comes from a short transistor deck in model/decks/, run by model
 the corner of the bench that needs it (model, patterns and conv each run the whole set). The
 loop network is fitted (model/loopfit.py) to loop.sp, the core's response to 5 and 10 uA
 steps into sum; the fit leaves 0.17 to 0.39 mV rms on swings of about 250 mV. The loop-DAC
-deck (loopdac.sp) runs the real core from a settled operating point through eight fixed DAC
-patterns (10000000, 10, 1100 and 111000, each twice after different patterns), and the
-model's qloop_c and cdac_f are fitted so that the model, driven through the same patterns,
-leaves the same charge per on-event. Values from the signoff run's model benches (extracted
-OTA, DAC and test branch; schematic comparator, bias and top):
+deck (loopdac.sp) runs the real core, with the logic's input pin on q, from a settled
+operating point through eight fixed DAC patterns (10000000, 10, 1100 and 111000, each twice
+after different patterns), and the model's qloop_c and cdac_f are fitted so that the model,
+driven through the same patterns, leaves the same charge per on-event. Values from the signoff
+run's model benches (extracted OTA, DAC and test branch; schematic comparator, bias and top),
+and for the loop-DAC rows from `signoff sim signoff/alacount.toml model --corner
+tt,ss_cold,ff_hot -j 3` and the same for patterns (2026-12-21), after the pin on q was added to
+the deck:
 
 | parameter | deck | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -129,9 +132,9 @@ OTA, DAC and test branch; schematic comparator, bias and top):
 | DAC output conductance (gdac_s) | dac.sp | 72 nS | 11 nS | 68 nS |
 | DC leakage into sum, q = 0 (ileak_a) | leak.sp | -0.91 pA | -1.80 pA | -4.14 pA |
 | per-pulse charge of the DAC alone, removed beyond a quantum (qerr_c) | dacpulse.sp | -0.99 fC | -3.00 fC | -0.11 fC |
-| running loop's charge per on-event, the deck's eight patterns | loopdac.sp | -0.39 to +3.26 fC | +1.11 to +2.36 fC | -1.39 to +2.70 fC |
-| fitted on-event charge / output-node capacitance (qloop_c, cdac_f) | loopdac.sp | -5.01 fC / 232 fF | -1.22 fC / 40 fF | -5.79 fC / 240 fF |
-| the model against the deck's patterns, worst | loopdac.sp | 0.78 fC | 0.39 fC | 0.87 fC |
+| running loop's charge per on-event, the deck's eight patterns | loopdac.sp | -0.39 to +3.37 fC | +2.12 to +3.39 fC | -1.57 to +2.52 fC |
+| fitted on-event charge / output-node capacitance (qloop_c, cdac_f) | loopdac.sp | -5.05 fC / 236 fF | -0.36 fC / 43 fF | -6.03 fC / 243 fF |
+| the model against the deck's patterns, worst | loopdac.sp | 0.61 fC | 0.33 fC | 0.67 fC |
 | OTA DC gain / swing at 12 uA (ota_gain, vout_min_v, vout_max_v) | ota.sp | 1813 / 0.332 to 1.460 V | 1499 / 0.278 to 1.334 V | 2033 / 0.376 to 1.592 V |
 | comparator threshold, nominal (vos_v) | cmp.sp | +0.004 mV | -0.028 mV | +0.378 mV |
 | clock to q at 1 / 100 mV, q rising | cmp.sp | 0.643 / 0.543 ns | 1.173 / 0.862 ns | 0.484 / 0.413 ns |
@@ -147,19 +150,33 @@ Detail of each deck: doc/blocks/model-parameters.md and doc/blocks/comparator.md
 ![INL, model](plots/model_inl.png)
 
 *Transfer curve and INL (endpoint line) over 50 inputs from 1% to 95% of full scale, 65536
-clocks each, at each corner: the model with that corner's block parameters, the model benches
-of the clean-clone signoff run (2026-12-21), plotted by meas/plot_model.py.*
+clocks each, at each corner: the model with that corner's block parameters, `make model-plots`
+(2026-12-21, the model benches through `signoff sim`), plotted by meas/plot_model.py.*
 
 The model's count agrees with the transistors' within one count at every corner and input,
-and its residue-corrected error within 0.25 count (worst -0.234 at ss_cold, 5 uA). Its INL
-agrees with the transistors' own (next section) within 0.024% FS at tt and 0.004% at ff_hot,
-but not at ss_cold: 0.084% against 0.138%. There the transistors lose about 3.3 fC per
-on-event in the running channel, where the loop-DAC deck, driven by fixed patterns without
-the StrongARM, reads 1.1 to 2.4 fC, so the model carries less of the bow than the circuit
-has. A copy of the deck with the StrongARM in reads 0.2 to 1.5 fC more at ss_cold on its settled
-patterns, much of the difference (design notes). The model bench exits with an error unless its counts rise with the input and both end
-points lie within 2% FS of ideal, so a stuck loop cannot read a small INL; it prints its gain
-error and offset (-0.031%, 3.8 counts of 65536 at tt).
+and its residue-corrected error within 0.25 count (worst +0.177 at ff_hot, 9 uA). Its INL
+agrees with the transistors' own (next section) within 0.03% FS at every corner:
+
+| INL, % FS | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transistors, residue-corrected, 11 inputs (make linearity) | 0.074 | 0.138 | 0.055 |
+| model bench, 50 inputs, 65536-clock windows | 0.052 | 0.117 | 0.053 |
+| model taken as make linearity takes the transistors | 0.050 | 0.111 | 0.050 |
+| charge per on-event, fitted with offset and gain: transistors / the model's 50 windows | 0.70 / 1.46 fC | 3.29 / 3.13 fC | 0.17 / 0.71 fC |
+
+The model bench's figure is the one compared, because it is the row the specification judges
+and the model's own INL. The third line and the model's fitted charge were run by hand on the
+parameter files of those model benches (model.py's run_conv and run_long from a script not
+kept): the model through conv's sequence at `make linearity`'s 11 inputs, one 256-clock window
+each, each count corrected by the charge held at the window's ends, then the endpoint line. It reads within 0.006% FS of the model bench,
+so the way of taking the figure does not explain the gap that remains. That gap, 0.02% FS at
+tt and ss_cold, is mostly on-events: near mid-scale the transistors stay in 1010 for most of
+a window (110 on-events at 5.2 uA, ss_cold), and the model spends more of it in 1100 (89). The
+model carried less of the bow at ss_cold until the loop-DAC deck got the logic's pin on q
+(0.084% FS, 2.21 fC per on-event; design notes). The model's INL at ss_cold misses the 0.1%
+stretch, as the transistors' does. The model bench exits with an error unless its counts rise
+with the input and both end points lie within 2% FS of ideal, so a stuck loop cannot read a
+small INL; it prints its gain error and offset (-0.031%, 3.8 counts of 65536 at tt).
 
 ## Linearity on transistors (make linearity)
 
@@ -184,7 +201,9 @@ on a copy of the MIM. doc/runs/linearity.txt (2026-12-21) holds every point:
 
 *INL of the residue-corrected counts against the endpoint line, transistors, with the model's
 INL at the same corners beside it: `make linearity` (2026-12-21), plotted by
-meas/linearity.py; the model's curves from the model benches of the clean-clone signoff run.*
+meas/linearity.py; the model's curves from `make model-plots` (2026-12-21), redrawn with
+meas/linearity.py's plot from the points of doc/runs/linearity.txt, since the transistor
+runs were not repeated.*
 
 Before the DAC's feed-forward into vout the same record read 0.154, 0.121 and 0.149% FS with
 6.5, 3.7 and 7.0 fC per on-event. At tt and ff_hot what is left follows the input as
@@ -358,15 +377,15 @@ notes).
 ## Open items
 
 What is not met or not built stands in signoff/pending, which CI prints:
-- the transistors' INL within the 0.1% stretch at ss_cold (0.138% FS from `make linearity`,
-  after one attempt of three);
+- the INL within the 0.1% stretch at ss_cold, on transistors (0.138% FS from `make linearity`,
+  after one attempt of three) and so on the model (0.117% FS), which follows them;
 - the later modes (the second range and the bipolar input, with the sourcing DAC and a
   planted fault for each), not built yet;
 - the reset T-switch's re-centring at every corner, summed windows at low currents (a restart
   after 64 empty windows), matching at ss_cold, and the integrator's pin and timing tables,
   not built yet.
 
-Every locked row of the main range is built and met.
+Every locked row of the main range is built and met, but for that stretch, which gates nothing.
 
 Not run: mismatch at corners other than tt (the DAC, test ratio and comparator offset draws
 are at tt), the block benches on the extracted layouts other than each drawn block's own rows

@@ -118,7 +118,9 @@ In the running loop each DAC pulse leaves a few femtocoulombs on Cint beyond its
 how much depends on the bits around it. loopdac.sp measures that on the channel's own core.
 The comparator is the real SR latch alone, set and reset by a fixed bit pattern while the
 clock is high, as the StrongARM would. Everything else is the channel's: OTA, Cint, DAC, test
-branch, the sensor behind the release switch and the dump on vref. The run starts from the
+branch, the sensor behind the release switch, the dump on vref and the logic's 5 fF input pin
+on q. That pin matters: without it each pulse left 0.86 to 1.00 fC less on sum at ss_cold
+than in the channel bench (design notes, "The model's INL at ss_cold"). The run starts from the
 operating point with rst = 1, so the bias is settled, and the first pattern starts 50 ns after
 rst falls. The patterns follow each other in this order, each at the input that makes its
 density (the table LOOPDAC in model/model.py, which a test holds the deck's sources to):
@@ -177,12 +179,16 @@ deck's (`pattern_worst_fc`), and fails when that distance is over 1 fC.
 
 ### Figures
 
-With the DAC's feed-forward into vout (the top as it stands), from the patterns benches of
-the clean-clone signoff run (2026-12-21), extracted OTA, DAC and test branch: the deck's
-eight patterns read -0.39 to +3.26 fC at tt, +1.11 to +2.36 fC at ss_cold and -1.39 to
-+2.70 fC at ff_hot (the lone pulse, 10000000, the largest at every corner), the fit gives
-qloop_c of -5.01, -1.22 and -5.79 fC and cdac_f of 232, 40 and 240 fF, and the model meets
-every pattern within 0.78, 0.39 and 0.87 fC.
+With the DAC's feed-forward into vout and the logic's pin on q (the deck as it stands), from
+`signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 3` and the same command
+for patterns (2026-12-21), extracted OTA, DAC and test branch: the deck's eight patterns read
+-0.39 to +3.37 fC at tt, +2.12 to +3.39 fC at ss_cold and -1.57 to +2.52 fC at ff_hot (the
+lone pulse, 10000000, the largest at every corner), the fit gives qloop_c of -5.05, -0.36 and
+-6.03 fC and cdac_f of 236, 43 and 243 fF, and the model meets every pattern within 0.61,
+0.33 and 0.67 fC. Without the pin on q (the clean-clone signoff run of the same day) the
+patterns read -0.39 to +3.26, +1.11 to +2.36 and -1.39 to +2.70 fC, with qloop_c of -5.01,
+-1.22 and -5.79 fC. The pin moves ss_cold most, where q's edges are slowest. At tt and ff_hot the
+ends of the range move by 0.2 fC or less.
 
 The rest of this section was taken before the feed-forward was added, from `signoff sim
 signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 2` (2026-12-21), extracted OTA, DAC
@@ -223,11 +229,14 @@ ff_hot, the two forms run side by side by hand with the same header on a loaded 
 the model bench of the figures above, all eight decks took 75.8, 71.0 and 97.2 s at tt,
 ss_cold and ff_hot (loopdac.sp 32.9, 32.8 and 48.9 s), against 98.2, 83.8 and 104.1 s with
 the first form in model runs earlier the same day. Those runs met other loads, so only the
-side-by-side figures compare like with like.
+side-by-side figures compare like with like. With the logic's pin on q the deck took 51.0 s at ss_cold
+against 54.6 s without it, the two run side by side by hand with the header of one model run
+(2026-12-21): one capacitor more costs nothing measurable.
 
 Two choices keep the deck short and its figures steady. The StrongARM is left out: clocked on vout and vref
-it makes the run 1.7 times as long, and its kickback adds about 0.25 fC per on-event (1100 and
-one in eight at tt, the same patterns with and without it by hand). And the deck runs with
+it makes the run 1.7 times as long, and its kickback adds about 0.25 fC per on-event at tt
+(1100 and one in eight, the same patterns with and without it by hand) and 0.03 to 0.17 fC at
+ss_cold (the eight patterns of the deck before the pin on q, 2026-12-21). And the deck runs with
 reltol 1e-5: at the sign-off's 1e-4 one period of 1100 read anything from 4.6 to 6.4 fC in
 runs with different neighbours, while five periods in a row at 1e-5 spread over 0.3 fC.
 
