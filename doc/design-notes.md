@@ -427,14 +427,14 @@ Other leads that did not hold:
   step, each q edge against the model's table at the overdrive it met gave 0.909 against
   0.907 ns rising and 0.944 against 0.940 ns falling on average, -0.02 fC per on-event.
 - The StrongARM's kickback. Clocked on vout and vref beside the pattern-driven latch, it
-  moved the eight patterns by 0.03 to 0.17 fC at ss_cold. With the real StrongARM and latch
+  moved the eight patterns by -0.01 to +0.17 fC at ss_cold. With the real StrongARM and latch
   deciding the pattern (forced 100 mV), every pattern read 0.6 to 0.7 fC more, which is the
   latch's own set and reset asymmetry (0.063 ns) that the model already takes from the deck.
   Forced at 10 mV, the same within 0.2 fC.
-- A forced deck at 2 mV, and one forced run at 100 mV whose operating point needed true gmin
-  stepping, started their patterns with vout up to 0.43 V from vref and read up to 1000 fC.
-  The StrongARM's start in those copies, not the circuit, gave the large figures once seen
-  with the StrongARM in the deck.
+- A forced deck at 2 mV read up to 1000 fC on its first patterns, and one forced run at
+  100 mV, whose operating point needed true gmin stepping, started its patterns with vout
+  0.43 V from vref. The start of such copies, not the channel, gave the large figures once
+  seen with the StrongARM in the deck.
 - The comparison. Taken as `make linearity` takes the transistors (conv's sequence, 256-clock
   windows, residue-corrected, the same 11 inputs, endpoint line), the model read 0.086% FS at
   ss_cold and a fitted 2.20 fC per on-event, the same as its bench (0.084%, 2.21 fC).

@@ -235,7 +235,7 @@ against 54.6 s without it, the two run side by side by hand with the header of o
 
 Two choices keep the deck short and its figures steady. The StrongARM is left out: clocked on vout and vref
 it makes the run 1.7 times as long, and its kickback adds about 0.25 fC per on-event at tt
-(1100 and one in eight, the same patterns with and without it by hand) and 0.03 to 0.17 fC at
+(1100 and one in eight, the same patterns with and without it by hand) and -0.01 to +0.17 fC at
 ss_cold (the eight patterns of the deck before the pin on q, 2026-12-21). And the deck runs with
 reltol 1e-5: at the sign-off's 1e-4 one period of 1100 read anything from 4.6 to 6.4 fC in
 runs with different neighbours, while five periods in a row at 1e-5 spread over 0.3 fC.
