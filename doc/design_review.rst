@@ -183,11 +183,19 @@ low costs time or clarity.
        dump while sum sat below vref by the OTA's input error: half of each DAC step is now
        fed forward into vout, so sum ends an on-period at vref. The DAC's steering still lost
        up to 3 fC at its turn-on at ss_cold: the comparator's latch now brings its reset edge
-       0.14 to 0.20 ns late, more at low supply and cold, so each pulse regains it
-     - ``make linearity`` (doc/runs/linearity.txt: INL 0.073, 0.058 and 0.079% FS at tt, ss_cold and ff_hot, -1.08, 1.27 and -1.26 fC per on-event, against 0.074, 0.138 and 0.055% and 0.70, 3.29 and 0.17 fC with the feed-forward alone, and 0.154, 0.121 and 0.149% and 6.5, 3.7 and 7.0 fC before it); conv at every corner and input
-       (project row corrected_agreement, within 0.25 count: -0.234 worst, ss_cold 5 uA, before the latch change; -0.089 worst at tt and ss_cold, 5 and 9 uA, after it); patterns at every
-       corner (project row model_patterns, within 1 fC: 0.87 fC worst, ff_hot; 0.757 fC worst, tt, after the latch change); model (inl: 0.062, 0.029 and 0.074% FS after the latch change, within 0.029% FS of the transistors'). The
-       transistors' INL meets the 0.1% stretch at every corner after the second of three attempts
+       0.14 to 0.20 ns late, more at low supply and cold, so each pulse regains it. The
+       loop-DAC deck carries the logic's 5 fF pin on q, whose skew of q against qb is worth
+       about 0.9 fC per on-event
+     - ``make linearity`` (doc/runs/linearity.txt, extracted core: INL 0.073, 0.058 and
+       0.079% FS at tt, ss_cold and ff_hot with -1.08, 1.27 and -1.26 fC per on-event; 0.074,
+       0.138 and 0.055% with 0.70, 3.29 and 0.17 fC with the feed-forward alone; 0.154, 0.121
+       and 0.149% with 6.5, 3.7 and 7.0 fC before it); model at every corner (inl 0.060,
+       0.049 and 0.079% FS, within 0.013% FS of the transistors'); conv at every corner and
+       input (project row corrected_agreement, within 0.25 count: +0.177 worst, ff_hot 9 uA);
+       patterns at every corner (project row model_patterns, within 1 fC: 0.71 fC worst, tt).
+       Model, patterns and conv figures from ``signoff sim`` on the final circuit,
+       2026-12-21; the clean-clone run's are in R9's run. The transistors' INL meets the 0.1%
+       stretch at every corner after the second of three attempts
    * - Q2
      - The reset T-switch's standard-Vt halves barely conduct near vref: a reset of 9
        clocks with Cint charged leaves vout - sum at 316 mV at ss_cold and 113 mV at tt, so

@@ -122,23 +122,23 @@ operating point through eight fixed DAC patterns (10000000, 10, 1100 and 111000,
 after different patterns), and the model's qloop_c and cdac_f are fitted so that the model,
 driven through the same patterns, leaves the same charge per on-event. Values from the signoff
 run's model benches (extracted OTA, DAC and test branch; schematic comparator, bias and top),
-and for the loop-DAC rows from `signoff sim signoff/alacount.toml model --corner
-tt,ss_cold,ff_hot -j 3` and the same for patterns (2026-12-21), after the pin on q was added to
-the deck:
+and for the comparator and loop-DAC rows from `signoff sim signoff/alacount.toml model patterns
+--corner tt,ss_cold,ff_hot -j 6` (2026-12-21), on the latch with its later reset edge and the
+deck with the pin on q:
 
 | parameter | deck | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DAC current at code 8 (idac_a) | dac.sp | 9.99992 uA | 9.99090 uA | 10.0008 uA |
 | DAC output conductance (gdac_s) | dac.sp | 72 nS | 11 nS | 68 nS |
 | DC leakage into sum, q = 0 (ileak_a) | leak.sp | -0.91 pA | -1.80 pA | -4.14 pA |
-| per-pulse charge of the DAC alone, removed beyond a quantum (qerr_c) | dacpulse.sp | -0.99 fC | -3.00 fC | -0.11 fC |
-| running loop's charge per on-event, the deck's eight patterns | loopdac.sp | -0.39 to +3.37 fC | +2.12 to +3.39 fC | -1.57 to +2.52 fC |
-| fitted on-event charge / output-node capacitance (qloop_c, cdac_f) | loopdac.sp | -5.05 fC / 236 fF | -0.36 fC / 43 fF | -6.03 fC / 243 fF |
-| the model against the deck's patterns, worst | loopdac.sp | 0.61 fC | 0.33 fC | 0.67 fC |
+| per-pulse charge of the DAC alone, removed beyond a quantum (qerr_c) | dacpulse.sp | -0.98 fC | -3.01 fC | -0.09 fC |
+| running loop's charge per on-event, the deck's eight patterns | loopdac.sp | -2.27 to +1.48 fC | +0.05 to +1.26 fC | -3.20 to +1.04 fC |
+| fitted on-event charge / output-node capacitance (qloop_c, cdac_f) | loopdac.sp | -5.00 fC / 232 fF | -0.27 fC / 36 fF | -6.09 fC / 247 fF |
+| the model against the deck's patterns, worst (patterns bench) | loopdac.sp | 0.71 fC | 0.38 fC | 0.68 fC |
 | OTA DC gain / swing at 12 uA (ota_gain, vout_min_v, vout_max_v) | ota.sp | 1813 / 0.332 to 1.460 V | 1499 / 0.278 to 1.334 V | 2033 / 0.376 to 1.592 V |
-| comparator threshold, nominal (vos_v) | cmp.sp | +0.004 mV | -0.028 mV | +0.378 mV |
+| comparator threshold, nominal (vos_v) | cmp.sp | +0.001 mV | -0.025 mV | +0.369 mV |
 | clock to q at 1 / 100 mV, q rising | cmp.sp | 0.643 / 0.543 ns | 1.173 / 0.862 ns | 0.484 / 0.413 ns |
-| clock to q at 1 / 100 mV, q falling | cmp.sp | 0.693 / 0.556 ns | 1.223 / 0.862 ns | 0.542 / 0.420 ns |
+| clock to q at 1 / 100 mV, q falling | cmp.sp | 0.860 / 0.722 ns | 1.424 / 1.062 ns | 0.683 / 0.561 ns |
 | rms noise charge per clock (qnoise_c), an estimate | noise.sp | 1.00 fC | 1.06 fC | 1.05 fC |
 | Cint / OTA gm / release switch (fitted) | loop.sp | 5.04 pF / 279 uS / 1.41 kohm | 5.66 pF / 304 uS / 11.9 kohm | 4.47 pF / 259 uS / 0.71 kohm |
 | vout and sum at the reset's release, from vref | loop.sp | +0.82 / -0.10 mV | +7.21 / -0.09 mV | +0.21 / -0.11 mV |
@@ -150,21 +150,30 @@ Detail of each deck: doc/blocks/model-parameters.md and doc/blocks/comparator.md
 ![INL, model](plots/model_inl.png)
 
 *Transfer curve and INL (endpoint line) over 50 inputs from 1% to 95% of full scale, 65536
-clocks each, at each corner: the model with that corner's block parameters, `make model-plots`
-(2026-12-21, the model benches through `signoff sim`), plotted by meas/plot_model.py.*
+clocks each, at each corner: the model with that corner's block parameters, from the model
+benches of `signoff sim signoff/alacount.toml model patterns --corner tt,ss_cold,ff_hot -j 6`
+(2026-12-21), plotted by meas/plot_model.py as `make model-plots` does.*
 
 The model's count agrees with the transistors' within one count at every corner and input,
-and its residue-corrected error within 0.25 count (worst -0.234 at ss_cold, 5 uA). Those
-figures are from before the latch's later reset edge (Linearity on transistors). With it,
-`signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-21) reads
-the model's INL as 0.062, 0.029 and 0.074% FS, against the transistors' 0.073, 0.058 and
-0.079% (`make linearity`), so they agree within 0.011, 0.029 and 0.005% FS. Conv at tt and
-ss_cold, 5 and 9 uA, puts the two corrected errors within 0.089 count of each other. At ss_cold the model
-still carries less of the bow than the circuit has, since the loop-DAC deck is driven by
-fixed patterns without the StrongARM. A copy of the deck with the StrongARM in read 0.2 to
-1.5 fC more at ss_cold on its settled patterns before the change (design notes). The model bench exits with an error unless its counts rise with the input and both end
-points lie within 2% FS of ideal, so a stuck loop cannot read a small INL; it prints its gain
-error and offset (-0.031%, 3.8 counts of 65536 at tt).
+and its residue-corrected error within 0.25 count (worst +0.177 at ff_hot, 9 uA; conv at
+every corner at 0.5, 2.5, 5 and 9 uA through `signoff sim`, 2026-12-21). Its INL agrees with
+the transistors' own (next section) within 0.03% FS at every corner:
+
+| INL, % FS | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transistors, residue-corrected, 11 inputs (make linearity) | 0.073 | 0.058 | 0.079 |
+| model bench, 50 inputs, 65536-clock windows | 0.060 | 0.049 | 0.079 |
+
+The model bench's figure is the one compared, because it is the row the specification judges.
+Taken the transistors' way (conv's sequence at the same 11 inputs, one corrected 256-clock
+window each, endpoint line), the model read within 0.006% FS of its bench on the circuit
+before the latch change, a check run by hand through model.py's functions from a script that
+is not kept. Until the loop-DAC deck carried the logic's 5 fF pin on q, the model took about
+0.9 fC less per on-event than the running channel, because that load moves q against qb by
+8 to 13 ps and the DAC's steering pair sees the skew (design notes, "The model's INL at
+ss_cold"). The model bench exits with an error unless its counts rise with the input and both
+end points lie within 2% FS of ideal, so a stuck loop cannot read a small INL; it prints its
+gain error and offset (-0.039%, 2.9 counts of 65536 at tt).
 
 ## Linearity on transistors (make linearity)
 
@@ -189,9 +198,10 @@ on a copy of the MIM. doc/runs/linearity.txt (2026-12-21) holds every point:
 
 *INL of the residue-corrected counts against the endpoint line, transistors, with the model's
 INL at the same corners beside it: `make linearity LINEARITY_JOBS=4` (2026-12-21 20:40 UTC),
-plotted by meas/linearity.py; the model's curves from `signoff sim signoff/alacount.toml model
---corner tt,ss_cold,ff_hot -j 3` on the same circuit (2026-12-21), added by the script's
---model option.*
+plotted by meas/linearity.py; the model's curves from the model benches of `signoff sim
+signoff/alacount.toml model patterns --corner tt,ss_cold,ff_hot -j 6` on the same circuit
+(2026-12-21), added by the script's --model option when the plot was drawn again at 21:22 UTC
+on the same transistor runs.*
 
 Before the DAC's feed-forward into vout the same record read 0.154, 0.121 and 0.149% FS with
 6.5, 3.7 and 7.0 fC per on-event, and with the feed-forward alone 0.074, 0.138 and 0.055% FS
@@ -372,7 +382,7 @@ What is not met or not built stands in signoff/pending, which CI prints:
   after 64 empty windows), matching at ss_cold, and the integrator's pin and timing tables,
   not built yet.
 
-Every locked row of the main range is built and met, but for that stretch, which gates nothing.
+Every locked row of the main range is built and met.
 
 Not run: mismatch at corners other than tt (the DAC, test ratio and comparator offset draws
 are at tt), the block benches on the extracted layouts other than each drawn block's own rows
@@ -380,4 +390,5 @@ and the model's parameter decks, ota_op at the crossings (past the sign-off's 30
 corner: design notes), the model's parameter decks and the model at the crossings, the sf and
 fs corners, and the comparator's own noise. The recorded runs `make crossings`, `make
 overrange`, `make spare`, `make trim` and `make gradient` were not run again after the DAC's
-feed-forward was added to the top, so their figures are of the circuit before it.
+feed-forward was added to the top and the latch's reset edge was slowed, so their figures are
+of the circuit before both.

@@ -404,9 +404,10 @@ crosses half swing 12.6 ps later against qb at turn-on and 8.3 ps at turn-off, a
 steering pair sees that skew. The run time does not move: 54.6 s without the 5 fF and 51.0 s
 with it, the two decks side by side at ss_cold with the header of one model run.
 
-After the fix, through `signoff sim signoff/alacount.toml BENCH --corner tt,ss_cold,ff_hot`
-(model and patterns with -j 3, conv with `--at iin=0.5u,2.5u,5u,9u -j 3`, and `make
-model-plots`, 2026-12-21):
+After the fix, on the circuit with the feed-forward alone (before the latch's later reset
+edge, attempt 2 in "The DAC's charge per on-event"), through `signoff sim
+signoff/alacount.toml BENCH --corner tt,ss_cold,ff_hot` (model and patterns with -j 3, conv
+with `--at iin=0.5u,2.5u,5u,9u -j 3`, and `make model-plots`, 2026-12-21):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -417,10 +418,29 @@ model-plots`, 2026-12-21):
 | agreement, counts at 0.5 / 2.5 / 5 / 9 uA | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 |
 | model_patterns, worst | 0.61 fC | 0.33 fC | 0.67 fC |
 
-The model's INL at ss_cold now misses the 0.1% stretch, as the transistors' does. What is left
-of the gap at tt and ss_cold is mostly on-events: near mid-scale the model spends more of a
-window in 1100 than the transistors, which stay in 1010 (89 against 110 on-events at 5.2 uA,
-ss_cold).
+On that circuit the model's INL at ss_cold missed the 0.1% stretch, as the transistors' did.
+What was left of the gap at tt and ss_cold was mostly on-events: near mid-scale the model
+spent more of a window in 1100 than the transistors, which stayed in 1010 (89 against 110
+on-events at 5.2 uA, ss_cold).
+
+The same runs on the circuit as it stands, with the latch's later reset edge and the deck's
+5 fF together (`signoff sim signoff/alacount.toml model patterns --corner tt,ss_cold,ff_hot
+-j 6` and `signoff sim signoff/alacount.toml conv --corner tt,ss_cold,ff_hot --at
+iin=0.5u,2.5u,5u,9u -j 8`, 2026-12-21, extracted OTA, DAC and test branch), against `make
+linearity` on the same circuit (doc/runs/linearity.txt, 20:40 UTC):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model INL, model bench | 0.060% FS | 0.049% FS | 0.079% FS |
+| transistors' INL, make linearity | 0.073% FS | 0.058% FS | 0.079% FS |
+| apart | 0.013% FS | 0.009% FS | under 0.001% FS |
+| corrected_agreement, worst | +0.080 (9 uA) | -0.035 (5 uA) | +0.177 (9 uA) |
+| agreement, counts at 0.5 / 2.5 / 5 / 9 uA | 0 / 0 / 0 / +1 | 0 / 0 / +1 / 0 | 0 / 0 / 0 / +1 |
+| model_patterns, worst | 0.71 fC | 0.38 fC | 0.64 fC |
+| qloop_c / cdac_f | -5.00 fC / 232 fF | -0.27 fC / 36 fF | -6.09 fC / 247 fF |
+
+Both meet the 0.1% stretch at every corner now, and they agree within 0.03% FS at every
+corner.
 
 Other leads that did not hold:
 - The comparator's delay against overdrive. In conv with q and the clock saved at every
@@ -652,6 +672,8 @@ iin=5u,9u -j 2`, test at ss_cold, leak at ff_hot and cmp_offset at tt (40 draws)
 The model needs no change for this. Its latch delays (tq_latch_set_s, tq_latch_reset_s) come
 from the loop-DAC deck, which includes the top and drives the real srlatch cell, and dacpulse
 judges the DAC against q's own width, so the later reset reaches the model through the latch
-delays at every run. The stretch row and the model's INL agreement row (now within 0.029% FS
-at ss_cold) left signoff/pending. Attempt 3 was not made. dark, match, the crossings and the
-clean-clone run were not run again on it.
+delays at every run. Without the deck's 5 fF on q the model read 0.029% FS under the
+transistors at ss_cold; with it, 0.009% ("The model's INL at ss_cold", last table). The
+stretch on transistors and the model's INL agreement left signoff/pending. Attempt 3 was not
+made. The dark bench, match and the crossings were not run again on it; the clean-clone CI
+run was.

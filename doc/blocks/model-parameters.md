@@ -179,16 +179,18 @@ deck's (`pattern_worst_fc`), and fails when that distance is over 1 fC.
 
 ### Figures
 
-With the DAC's feed-forward into vout and the logic's pin on q (the deck as it stands), from
-`signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 3` and the same command
-for patterns (2026-12-21), extracted OTA, DAC and test branch: the deck's eight patterns read
--0.39 to +3.37 fC at tt, +2.12 to +3.39 fC at ss_cold and -1.57 to +2.52 fC at ff_hot (the
-lone pulse, 10000000, the largest at every corner), the fit gives qloop_c of -5.05, -0.36 and
--6.03 fC and cdac_f of 236, 43 and 243 fF, and the model meets every pattern within 0.61,
-0.33 and 0.67 fC. Without the pin on q (the clean-clone signoff run of the same day) the
-patterns read -0.39 to +3.26, +1.11 to +2.36 and -1.39 to +2.70 fC, with qloop_c of -5.01,
--1.22 and -5.79 fC. The pin moves ss_cold most, where q's edges are slowest. At tt and ff_hot the
-ends of the range move by 0.2 fC or less.
+As the deck and the circuit stand (the DAC's feed-forward into vout, the latch's later reset
+edge, the logic's pin on q), from `signoff sim signoff/alacount.toml model patterns --corner
+tt,ss_cold,ff_hot -j 6` (2026-12-21), extracted OTA, DAC and test branch: the deck's eight
+patterns read -2.27 to +1.48 fC at tt, +0.05 to +1.26 fC at ss_cold and -3.20 to +1.04 fC
+at ff_hot (the lone pulse, 10000000, the largest at every corner), the fit gives qloop_c of
+-5.00, -0.27 and -6.09 fC and cdac_f of 232, 36 and 247 fF, and the model meets every pattern
+within 0.71, 0.38 and 0.68 fC (patterns bench). With the pin on q but before the latch change
+the patterns read -0.39 to +3.37, +2.12 to +3.39 and -1.57 to +2.52 fC, with qloop_c of
+-5.05, -0.36 and -6.03 fC. Without the pin on q as well (the clean-clone signoff run of the
+same day) they read -0.39 to +3.26, +1.11 to +2.36 and -1.39 to +2.70 fC, with qloop_c of
+-5.01, -1.22 and -5.79 fC. The pin moves ss_cold most, where q's edges are slowest. At tt and
+ff_hot the ends of the range move by 0.2 fC or less.
 
 The rest of this section was taken before the feed-forward was added, from `signoff sim
 signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 2` (2026-12-21), extracted OTA, DAC
@@ -213,10 +215,10 @@ on-event, v(sum) at turn-off, and the model's pattern mode with the fitted set.
 | cdac_f | 222 fF | 45 fF | 231 fF |
 | tq_latch_set_s / tq_latch_reset_s | 0.495 / 0.550 ns | 0.795 / 0.862 ns | 0.356 / 0.404 ns |
 
-With the latch's slower reset input (a 0.42/1 nfet in rd_n's pull-down) the model bench of
-`signoff sim signoff/alacount.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-21) reads
-tq_latch_set_s / tq_latch_reset_s as 0.506 / 0.743, 0.809 / 1.074 and 0.366 / 0.569 ns. The
-other figures on this page are from before that change.
+With the latch's slower reset input (a 0.42/1 nfet in rd_n's pull-down) and the pin on q,
+the model bench of `signoff sim signoff/alacount.toml model patterns --corner
+tt,ss_cold,ff_hot -j 6` (2026-12-21) reads tq_latch_set_s / tq_latch_reset_s as 0.514 /
+0.750, 0.822 / 1.082 and 0.373 / 0.575 ns.
 
 The same pattern after two different patterns reads within 0.6 fC at tt and ff_hot (a1 and
 a2, b1 and b2, c1 and c2, d1 and d2), and within 0.93 fC at ss_cold, where the release switch
