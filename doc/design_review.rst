@@ -80,17 +80,16 @@ low costs time or clarity.
        DC sweep moved to ``make spare``; recorded runs live outside CI
      - CI's duration and each bench's time, from the clean-clone ``.ci/run`` of 2026-12-21
        on 8 cores (the channel's configuration on all eight, the drawn blocks' beside it on
-       one more): 1469 s and 155 CPU-minutes in all (user and system time of every process);
-       spec group 1155 s, faults 223 s, signoff/ota.toml 71 s. A run each: conv 332 to 415 s
-       (its parameter decks about 120 s, loopdac.sp 62 s of it), dark 393 to 440 s, model 236
-       to 254 s, test 182 to 218 s, patterns 128 to 131 s, leak 100 to 120 s, flow 253 s,
-       stab 26 to 30 s, cmp_offset 11 to 17 s a draw, match 1 to 2 s a draw, logic 2 s. On
-       2 cores (``taskset -c 0,1``, nproc 2) a clean clone of the day's earlier commit, with
-       the job counts from nproc but before the model's on-event charge and the feed-forward,
-       took 4305 s and 140 CPU-minutes. Two more 8-core clean clones of the final code took
-       1429 s with 138 CPU-minutes and 1664 s with 171 CPU-minutes, with the same figures:
-       the run time spreads by a sixth from run to run on this machine, so the 30 minutes
-       hold with about 2 minutes to spare at worst
+       one more), on the final circuit (the feed-forward and the latch's later reset edge)
+       and model: 1270 s and 135 CPU-minutes in all (user and system time of every process);
+       spec group 974 s, faults 213 s. A run each: conv 263 to 324 s (its parameter decks
+       about 120 s, loopdac.sp about 50 s of it), dark 350 to 380 s, model 216 to 236 s, test
+       177 to 210 s, patterns 110 to 122 s, leak 91 to 98 s, flow 238 s, stab 21 to 24 s,
+       cmp_offset 10 to 16 s a draw, match 1 to 3 s a draw, logic 2 s. Earlier clean clones
+       the same day took 1429 to 1664 s with 138 to 171 CPU-minutes, so the run time spreads
+       by a sixth from run to run on this machine. On 2 cores (``taskset -c 0,1``, nproc 2)
+       a clean clone of the day's earlier commit, with the job counts from nproc but before
+       the model's on-event charge and the feed-forward, took 4305 s and 140 CPU-minutes
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium

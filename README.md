@@ -56,26 +56,27 @@ Figures on the final design come from the clean-clone `signoff run` of CI's comm
 block, the comparator and the top from their schematics (build/signoff/alacount/spec/values.csv
 of that run); the model with the block parameters of each run's own corner. The transistors'
 own linearity comes from `make linearity` (doc/runs/linearity.txt). `make crossings`
-(doc/runs/crossings.txt) was last run before the DAC's feed-forward was added.
+(doc/runs/crossings.txt) was last run before the DAC's feed-forward and the latch's later
+reset edge were added.
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
 | conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted core; signoff run, conv |
 | test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 32 / 1 | extracted core; signoff run, test |
-| input error current | within 1 nA | -0.0066 nA | -0.0125 nA | -0.011 nA | extracted core; signoff run, leak |
-| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 163.3 / 164.2 / 164.9 / 163.6 uW | 142.6 to 143.8 uW | 185.5 to 186.5 uW | extracted core; signoff run, conv (the row is judged at tt) |
+| input error current | within 1 nA | -0.0142 nA | -0.0133 nA | -0.0054 nA | extracted core; signoff run, leak |
+| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 163.4 / 164.2 / 164.2 / 163.6 uW | 142.6 to 143.6 uW | 185.4 to 186.4 uW | extracted core; signoff run, conv (the row is judged at tt) |
 | integrator phase margin, normal / test / reset | 60 deg | 101.9 / 68.9 / 68.7 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab |
 | follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma, 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV | - | - | schematic comparator, extracted integrator; signoff run, cmp_offset |
-| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.050% | 0.084% | 0.052% | model; signoff run, model |
-| INL of the residue-corrected counts, 11 inputs 1% to 95% FS, 256-clock windows | 0.3% FS (stretch 0.1%) | 0.074% | **0.138%** | 0.055% | extracted core; make linearity (doc/runs/linearity.txt); stretch unmet at ss_cold, in signoff/pending |
-| charge each DAC on-event fails to take from sum, fitted | 4 fC (plan) | 0.70 fC | 3.29 fC | 0.17 fC | extracted core; make linearity |
-| model against transistors, 0.5 / 2.5 / 5 / 9 uA | within 2 counts | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model and extracted core; signoff run, conv |
-| model against transistors, residue-corrected error (project row) | within 0.25 count | +0.105 worst (9 uA) | -0.234 worst (5 uA) | +0.183 worst (9 uA) | model and extracted core; signoff run, conv |
-| model's charge per on-event on the loop-DAC patterns (project row) | within 1 fC | 0.78 fC | 0.39 fC | 0.87 fC | model and extracted core; signoff run, patterns |
+| INL 1% to 95% FS, 65536-clock windows | 0.3% FS (stretch 0.1%) | 0.060% | 0.049% | 0.079% | model; signoff run, model |
+| INL of the residue-corrected counts, 11 inputs 1% to 95% FS, 256-clock windows | 0.3% FS (stretch 0.1%) | 0.073% | 0.058% | 0.079% | extracted core; make linearity (doc/runs/linearity.txt) |
+| charge each DAC on-event fails to take from sum, fitted | 4 fC (plan) | -1.08 fC | 1.27 fC | -1.26 fC | extracted core; make linearity |
+| model against transistors, 0.5 / 2.5 / 5 / 9 uA | within 2 counts | 0 / 0 / 0 / +1 | 0 / 0 / +1 / 0 | 0 / 0 / 0 / +1 | model and extracted core; signoff run, conv |
+| model against transistors, residue-corrected error (project row) | within 0.25 count | +0.080 worst (9 uA) | -0.035 worst (5 uA) | +0.177 worst (9 uA) | model and extracted core; signoff run, conv |
+| model's charge per on-event on the loop-DAC patterns (project row) | within 1 fC | 0.71 fC | 0.38 fC | 0.68 fC | model and extracted core; signoff run, patterns |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL and model in Icarus; signoff run, logic |
 | OpenROAD flow: violations / setup / hold slack | 0 / >= 0 / >= 0 | 0 / 9.28 ns / 0.16 ns | | | sky130_fd_sc_hd, slow and fast corners, 5% derate; signoff run, flow |
 
@@ -83,10 +84,9 @@ At 2.5 and 5 uA the ideal count is a whole number (64, 128), and a window's coun
 only to within one count by the integrator's residue at its start, so these inputs read
 either the ideal count or one more.
 
-What is not met or not built is listed in signoff/pending, which CI prints: the transistors'
-INL within the 0.1% stretch at ss_cold, the model's INL within 0.03% FS of the transistors'
-at ss_cold, the later modes (second range, bipolar input), and the reset re-centring, summed
-windows at low currents, matching at ss_cold and the integrator's datasheet tables.
+What is not built yet is listed in signoff/pending, which CI prints: the later modes (second
+range, bipolar input), and the reset re-centring, summed windows at low currents, matching at
+ss_cold and the integrator's datasheet tables.
 
 ## Commands
 

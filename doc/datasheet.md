@@ -62,24 +62,24 @@ the bias block, the comparator and the top (with the DAC's feed-forward) from th
 (build/signoff/alacount/spec/values.csv of that run). The model's figures come from the same
 run, with the block parameters that each model, patterns and conv run took at its own corner.
 Crossing figures come from `make crossings` (doc/runs/crossings.txt, 2026-12-21, on the
-circuits before the model and the feed-forward were added).
+circuits before the model, the feed-forward and the latch's later reset edge were added).
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
 | conversion: count error at 0.5 / 2.5 / 5 / 9 uA | within 4 | +0.2 / 0 / 0 / -0.4 | +0.2 / 0 / 0 / +0.6 | +0.2 / 0 / 0 / -0.4 | extracted core; signoff run, conv |
 | test mode: count / pass | 30 to 34 / 1 | 32 / 1 | 32 / 1 | 32 / 1 | extracted core; signoff run, test |
-| input error current | within 1 nA | -0.0066 nA | -0.0125 nA | -0.011 nA | extracted core; signoff run, leak |
-| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 163.3 / 164.2 / 164.9 / 163.6 uW | 142.6 to 143.8 uW | 185.5 to 186.5 uW | extracted core; signoff run, conv (the row is judged at tt) |
+| input error current | within 1 nA | -0.0142 nA | -0.0133 nA | -0.0054 nA | extracted core; signoff run, leak |
+| analog supply power, window average at 0.5 / 2.5 / 5 / 9 uA | 310 uW at tt | 163.4 / 164.2 / 164.2 / 163.6 uW | 142.6 to 143.6 uW | 185.4 to 186.4 uW | extracted core; signoff run, conv (the row is judged at tt) |
 | integrator phase margin, normal / test / reset | 60 deg | 101.9 / 68.9 / 68.7 | 92.7 / 71.9 / 71.7 | 93.5 / 66.7 / 66.4 | extracted core; signoff run, stab |
 | follower-loop phase margin (project row) | 60 deg | 71.0 | 71.4 | 69.9 | test branch schematic copy with the extracted DAC; signoff run, tbstab |
 | DAC full-scale sigma, 40 draws, before trim | 0.5% (stretch 0.25%) | 0.110% | - | - | extracted DAC; signoff run, match |
 | test ratio error, mean +- 3 sigma, 40 draws | within 3% | -2.10 to +1.77% | - | - | extracted DAC and test branch; signoff run, match |
 | first window after a dark period, 0.5 uA (project row) | within 4 | +0.2 | -0.8 | +0.2 | extracted core; signoff run, dark |
 | comparator offset, mean +- 3 sigma of 40 draws (project row) | within 50 mV | -35.0 to +34.6 mV (mean -0.22 mV, sigma 11.6 mV) | - | - | schematic comparator in the extracted integrator; signoff run, cmp_offset |
-| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.052% | 0.117% (stretch missed) | 0.053% | model with the corner's block parameters; `signoff sim` of model, 2026-12-21 |
-| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / 0 / 0 / +1 | 0 / 0 / 0 / 0 | 0 / -1 / 0 / +1 | model against the extracted core; `signoff sim` of conv, 2026-12-21 |
-| residue-corrected count error, model minus transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 0.25 count | -0.003 / -0.062 / -0.020 / +0.105 | +0.015 / +0.009 / -0.080 / +0.004 | -0.004 / -0.018 / +0.092 / +0.177 | model against the extracted core; `signoff sim` of conv, 2026-12-21 |
-| the model's charge per on-event on the loop-DAC deck's eight patterns, worst distance (project row) | within 1 fC | 0.61 fC | 0.33 fC | 0.67 fC | model against the extracted core; `signoff sim` of patterns, 2026-12-21 |
+| INL, 1% to 95% FS, 50 inputs, 65536-clock windows, endpoint line | 0.3% FS (stretch 0.1%) | 0.060% | 0.049% | 0.079% | model with the corner's block parameters; signoff run, model |
+| model count minus transistor count at 0.5 / 2.5 / 5 / 9 uA | within 2 | 0 / 0 / 0 / +1 | 0 / 0 / +1 / 0 | 0 / 0 / 0 / +1 | model against the extracted core; signoff run, conv |
+| residue-corrected count error, model minus transistors, at 0.5 / 2.5 / 5 / 9 uA (project row) | within 0.25 count | -0.002 / -0.066 / +0.009 / +0.080 | +0.002 / +0.002 / -0.035 / +0.030 | -0.003 / +0.051 / +0.094 / +0.177 | model against the extracted core; signoff run, conv |
+| the model's charge per on-event on the loop-DAC deck's eight patterns, worst distance (project row) | within 1 fC | 0.71 fC | 0.38 fC | 0.68 fC | model against the extracted core; signoff run, patterns |
 | logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL around the model, Icarus; signoff run, logic |
 | logic through the OpenROAD flow: violations / setup slack / hold slack | 0 / 0 ns / 0 ns | 0 / 9.28 ns / 0.16 ns (worst of slow and fast) | | | sky130_fd_sc_hd, routed; signoff run, flow |
 
