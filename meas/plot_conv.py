@@ -2,7 +2,8 @@
 main curve, written by `make demo`).
 
 Usage: python3 meas/plot_conv.py WAVE OUT.png [TITLE]
-WAVE is the conv bench's conv_wave.txt (ngspice wrdata: t v(vout) t v(q)).
+WAVE is the conv bench's conv_wave.txt (ngspice wrdata, a time column before each vector:
+t v(vout) t v(q), then the vectors the residue correction reads).
 """
 from __future__ import annotations
 
@@ -13,8 +14,11 @@ import numpy as np
 
 def read_wave(path: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     a = np.loadtxt(path, ndmin=2)
-    if a.shape[1] != 4 or a.shape[0] < 100:
-        raise ValueError(f"{path}: expected 4 columns and 100 rows or more, got {a.shape}")
+    if a.shape[1] < 4 or a.shape[1] % 2 or a.shape[0] < 100:
+        raise ValueError(f"{path}: expected time and value pairs, 4 columns or more, and 100 "
+                         f"rows or more, got {a.shape}")
+    if not np.array_equal(a[:, 0], a[:, 2]):
+        raise ValueError(f"{path}: vout and q are not on the same time points")
     return a[:, 0], a[:, 1], a[:, 3]
 
 

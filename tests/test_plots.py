@@ -50,6 +50,29 @@ def test_plot_files_written(tmp_path):
     assert out2.stat().st_size > 1000
 
 
+def test_wave_of_the_conv_bench(tmp_path):
+    # the bench writes vout and q first, then sum, the pin and vref, each after its time column
+    t = np.linspace(0, 1e-6, 200)
+    q = (t > 5e-7) * 1.8
+    cols = [t, 0.9 - 0.1 * t / 1e-6, t, q, t, 0.9 + 0 * t, t, 0.8 + 0 * t, t, 0.9 + 0 * t]
+    w = tmp_path / "conv_wave.txt"
+    np.savetxt(w, np.column_stack(cols))
+    t2, vout, q2 = plot_conv.read_wave(str(w))
+    assert vout[0] == pytest.approx(0.9) and vout[-1] == pytest.approx(0.8)
+    assert q2[0] == 0 and q2[-1] == pytest.approx(1.8)
+
+
+def test_odd_or_misaligned_wave_fails(tmp_path):
+    t = np.linspace(0, 1e-6, 200)
+    w = tmp_path / "conv_wave.txt"
+    np.savetxt(w, np.column_stack([t, t, t, t, t]))
+    with pytest.raises(ValueError):
+        plot_conv.read_wave(str(w))
+    np.savetxt(w, np.column_stack([t, t, t + 1e-9, t]))
+    with pytest.raises(ValueError):
+        plot_conv.read_wave(str(w))
+
+
 def test_short_wave_fails(tmp_path):
     w = tmp_path / "conv_wave.txt"
     w.write_text("0 0.9 0 0\n")
