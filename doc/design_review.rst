@@ -252,7 +252,10 @@ low costs time or clarity.
      - The demo prints every row's verdict from ``signoff sim`` and draws its plot; it fails
        only when the simulation gave no count
      - ``make demo`` on a clean clone with an empty HOME, 2026-12-21: count 129, the on-event
-       row reported as missed, exit 0, doc/plots/demo_5u.png written
+       row reported as missed, exit 0, doc/plots/demo_5u.png written. Once the conv bench
+       wrote the residue vectors as well, the plot's reader stopped the demo (design notes);
+       with the reader mended, a fresh clone of the final code read count 128, every row at
+       5 uA met, exit 0, plot written; tests/test_plots.py reads a wave of the bench's layout
    * - Q9
      - ``make signoff`` ran ``signoff run -j 8`` whatever the machine, so on 2 cores every
        conv run met its 25-minute limit

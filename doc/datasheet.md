@@ -89,8 +89,9 @@ either the ideal count or one more.
 
 ![vout and the bits at 5 uA](plots/demo_5u.png)
 
-*vout (top) and q (bottom) at 5 uA, tt: `make demo` (the conv bench through signoff sim;
-schematic: the plot was made on the first cut and has not been re-run on the extracted core), plotted by meas/plot_conv.py.*
+*vout over the whole run (top), then vout and q over 2 us of the window, at 5 uA, tt: `make
+demo` on a fresh clone (2026-12-21, count 128), the conv bench through signoff sim with the
+OTA, DAC and test branch extracted, plotted by meas/plot_conv.py.*
 
 ![conversion error against input](plots/conversion.png)
 

@@ -245,6 +245,14 @@ section says it is about a layout.
   day's earlier commit with the nproc change and the transient ota_drive); the
   final commit took 155 CPU-minutes on 8 cores, where eight runs share the memory and caches.
 
+- `make demo` on a fresh clone ran the channel and then stopped in its plot: meas/plot_conv.py
+  read conv_wave.txt as four columns (time and vout, time and q), and the conv bench now
+  writes sum, the pin and vref as well for the residue correction (ten columns). Its test
+  wrote the old four-column layout, so CI stayed green. Fix: the reader takes the time and
+  value pairs of any width, keeps vout and q from the first two, and fails on an odd column
+  count or on time columns that differ; tests/test_plots.py holds a wave in the bench's own
+  layout.
+
 ## Model parameters (model/params.py, model/decks/)
 
 - ota.sp took 1 to 2 minutes a corner under `signoff sim` (10 s by plain ngspice), with
