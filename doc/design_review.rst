@@ -87,9 +87,11 @@ low costs time or clarity.
        177 to 210 s, patterns 110 to 122 s, leak 91 to 98 s, flow 238 s, stab 21 to 24 s,
        cmp_offset 10 to 16 s a draw, match 1 to 3 s a draw, logic 2 s. Earlier clean clones
        the same day took 1429 to 1664 s with 138 to 171 CPU-minutes, so the run time spreads
-       by a sixth from run to run on this machine. On 2 cores (``taskset -c 0,1``, nproc 2)
-       a clean clone of the day's earlier commit, with the job counts from nproc but before
-       the model's on-event charge and the feed-forward, took 4305 s and 140 CPU-minutes
+       by a sixth from run to run on this machine. The final code (the demo plot's reader
+       mended since that run) passed on a clean clone on 6 cores beside another run
+       (``taskset -c 2-7``) in 1750 s with 145 CPU-minutes, and on 2 cores (``taskset -c
+       0,1``, nproc 2) in 3987 s with 130 CPU-minutes, with the same figures in every row.
+       An earlier commit of the day took 4305 s and 140 CPU-minutes on 2 cores
    * - C1
      - The INL row cannot see the comparator's delay against overdrive
      - medium
@@ -241,9 +243,9 @@ low costs time or clarity.
        from a settled operating point without the StrongARM. The dark bench keeps its two
        windows while every empty window restarts the sequence; it shortens with the
        64-window restart (Q3)
-     - Clean-clone ``.ci/run``, 2026-12-21: 1469 s and 155 CPU-minutes on 8 cores (R9);
-       4305 s and 140 CPU-minutes on 2 cores for the earlier commit. The modes' 85
-       CPU-minutes would bring the 8-core figure to about 240, over the 220 aimed at, so the
+     - Clean-clone ``.ci/run`` of the final circuit and model, 2026-12-21: 1270 s and 135
+       CPU-minutes on 8 cores, 3987 s and 130 CPU-minutes on 2 cores (R9). The modes' 85
+       CPU-minutes would bring the 8-core figure to about 220, the budget's edge, so the
        dark bench's saving (Q3) is still needed
    * - Q8
      - ``make demo`` stopped with make's Error 1 on a fresh clone when any row at 5 uA
@@ -261,8 +263,8 @@ low costs time or clarity.
        conv run met its 25-minute limit
      - high
      - Job counts from ``nproc`` (make signoff, make crossings, make linearity)
-     - A clean-clone ``.ci/run`` under ``taskset -c 0,1`` (nproc 2), once; its time is in
-       the CI line (R9)
+     - A clean-clone ``.ci/run`` under ``taskset -c 0,1`` (nproc 2): 4305 s for an earlier
+       commit and 3987 s for the final code, 2026-12-21 (R9)
    * - M1
      - The sourcing DAC's pfet_01v8 master starves at ss_cold, so -9 uA reads 0
      - high

@@ -102,9 +102,8 @@ doc/plots/demo_5u.png of vout and the bits; a few minutes):
     make demo
 
 The tests, as CI runs them (netlists, layouts, logic, pytest, then `signoff run` on each
-configuration in signoff/ and the pending list; 1429 to 1664 s and 138 to 171 CPU-minutes on
-8 cores in three clean-clone runs of 2026-12-21, and 4305 s on 2 cores for an earlier commit
-of the same day):
+configuration in signoff/ and the pending list; on clean clones of 2026-12-21, 1270 s and
+135 CPU-minutes on 8 cores, and 3987 s and 130 CPU-minutes on 2 cores):
 
     make check
 

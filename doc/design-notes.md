@@ -244,6 +244,8 @@ section says it is about a layout.
   under `taskset -c 0,1` (nproc 2) passed in 4305 s with 140 CPU-minutes (2026-12-21, the
   day's earlier commit with the nproc change and the transient ota_drive); the
   final commit took 155 CPU-minutes on 8 cores, where eight runs share the memory and caches.
+  With the latch's later reset edge and the model's pin on q, a clean clone took 3987 s and
+  130 CPU-minutes on 2 cores and 1270 s and 135 CPU-minutes on 8 (2026-12-21).
 
 - `make demo` on a fresh clone ran the channel and then stopped in its plot: meas/plot_conv.py
   read conv_wave.txt as four columns (time and vout, time and q), and the conv bench now
