@@ -265,6 +265,12 @@ low costs time or clarity.
      - Job counts from ``nproc`` (make signoff, make crossings, make linearity)
      - A clean-clone ``.ci/run`` under ``taskset -c 0,1`` (nproc 2): 4305 s for an earlier
        commit and 3987 s for the final code, 2026-12-21 (R9)
+   * - Q10
+     - The datasheet said the pin fell to 0.44 V in over range: the supply ramp's minimum.
+       The pin rises a little above avdd
+     - medium
+     - Datasheet corrected; no requirement covers inputs above 10 uA
+     - None; document change
    * - M1
      - The sourcing DAC's pfet_01v8 master starves at ss_cold, so -9 uA reads 0
      - high

@@ -51,8 +51,9 @@ in "Corners and crossings" below.
   branch's 1.25 uA (one eighth of full scale) flows into sum: the ideal count is 32, and
   pass = 1 for counts 30 to 34, held until the next window ends.
 - Over range (Iin > 10 uA): counts read 256 with ovr set. vout clips and the excess charge
-  piles on the sensor's capacitance, which the loop pays back at 10 uA - Iin once the input
-  returns. A reset (rst_n or a tm_req change) clears it at once.
+  piles on the sensor's capacitance and lifts the pin and sum a little above avdd, where the
+  PMOS devices on them conduct the excess. The loop pays back the charge left there at
+  10 uA - Iin once the input returns. A reset (rst_n or a tm_req change) clears it at once.
 
 ## Electrical characteristics
 
@@ -329,8 +330,8 @@ current; the plan budgets 150 mV at ss_cold).
 | count / ovr | 256 / 1 | 256 / 1 | 251 / 0 | 230 / 0 | 230 / 0 |
 
 The excess charge of the over-range windows (about 21 pC on the sensor's capacitance; the
-pin fell to 0.44 V) is paid back at 10 uA - 9 uA within the first window after the input
-returns, and the next windows read 230 (ideal 230.4). To have the first window after an
+pin rose a little above avdd) is paid back at 10 uA - 9 uA within the first window after the
+input returns, and the next windows read 230 (ideal 230.4). To have the first window after an
 over-range right, pulse rst_n or toggle tm_req, which clears it at once.
 
 ## Corners and crossings (make crossings)
